@@ -35,6 +35,7 @@ schematics:
 	tclsh cells/exc_cells.tcl
 	tclsh cells/mirror_sch.tcl
 	tclsh scripts/clock_pwl.tcl benches/reversal_clock.inc
+	tclsh scripts/supply_ramp.tcl benches/supply_ramp.inc
 
 # Synthesise the sequencer and write its transistor-level netlist
 seq: build/seq/exc_seq.spice
@@ -57,6 +58,7 @@ plots:
 # Run the measurement tests, then sign-off on every configuration
 test:
 	tclsh tests/test_waveform.tcl
+	tclsh tests/test_pwl.tcl
 
 check: all test
 	@status=0; for config in $(CONFIGS); do \

@@ -1,7 +1,7 @@
 exciter polarity mismatch with one shared code
 
-* Supply, ramped from zero
-vsupply supply 0 pwl(0 0 1u {vdd})
+* Supply, ramped from zero with a point every 1 ns
+.include benches/supply_ramp.inc
 rsupply supply vdd_pin 1
 
 * Code 16 on the pins through 100 Ohm

@@ -48,6 +48,8 @@ Limits and figures
 
 The limits and every figure measured so far, with the run that made it, are
 in the results table of the project overview. All figures come from the
-schematic. The excite bench, which runs the whole circuit with its
-sequencer through full periods, does not run to its end yet, so the
-function and power figures are still missing.
+schematic. At tt the whole circuit, sequencer included, puts 19.97 mV
+peak-to-peak across a 10 kOhm sensor after the trim at 27 C and 1.2 V, and
+takes 5.78 uW from the supply (excite bench, tt, schematic, ``signoff sim``
+of 2026-12-25). At fast the trim range falls short, so the accuracy and
+function rows are missed there.

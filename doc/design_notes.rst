@@ -128,24 +128,41 @@ Whole-circuit transient stops at a sequencer clock edge
    (schematic, ``signoff sim`` of the reversal bench: 124 us at tt in 24.5
    minutes).
 
-   Still open: the excite bench stops at 72.5 to 76.5 us at tt, on the
-   sequencer's first counts, at reltol 1e-3, 1e-4 and 1e-5, with the clock
-   running through start-up or started after RST_N, with its twin powered
-   or not, and with RST_N released 0.5 us or 50 ns before the first edge.
-   What still differs from the reversal bench is the clock (a pulse source
-   against a generated PWL with fast edges), the trim code (19 against 16)
-   and the twin. Code 16 in place of 19 still stopped (76.5 us). A scratch
-   copy of the excite deck whose clock is a PWL with a point at every edge
-   (schematic, code 19, tt, reltol 1e-5) ran to 130 us, through the first reversal,
-   with 9.993 mV across the sensor in the positive half. The committed
-   excite bench still drives the clock from a pulse source; moving it to a
-   generated PWL clock is the next step.
+   The cause was found later: the kit's PSP model, as compiled for ngspice,
+   has no Newton step limiting, so at a clock edge where the step has just
+   grown while many gates switch, an iterate overshoots the supply and
+   turns into NaN, and ngspice retries every shorter step from that NaN
+   vector. The reversal bench ran only because its fast pre-count and fine
+   tolerance kept every step short.
+
+Excite bench from a dense clock
+   Fix for the sequencer's clock edges: the excite bench is now a Tcl
+   command bench that writes its own decks. The clock, RST_N and the supply
+   ramp are PWL sources in which every 1 ns edge is eleven points 0.1 ns
+   apart with hold points 0.2, 0.5 and 1 ns after it, and the 1 us supply
+   ramp has a point every 1 ns. Each point is a breakpoint, so the step
+   stays short wherever logic switches, and the whole circuit runs under
+   gear at default tolerance. The trim search moved to its own deck of the
+   analog blocks alone (32 codes, 5 us a code, at 27 C and 1.2 V), and the
+   whole circuit then runs with that code from park through one full
+   period: 80 us of start-up and park, then 104 clock edges. At tt this
+   picks code 19 and gives 9.993 mV and -9.974 mV in the settled halves
+   and 5.78 uW (schematic, ``signoff sim signoff/exciter.toml excite
+   --corner tt``, 16.4 minutes of CPU, of which 2.2 minutes are the
+   search).
 
 Mismatch samples stop in their supply ramp (open)
    With the supply-ramp operating point, one of the thirty mismatch samples
    (sample 25) failed every operating-point method. The match bench was
    moved to start from a 1 us supply ramp, as the startup bench does, but
    then ten of the thirty samples stopped with "timestep too small" at
-   0.25 us, inside the ramp. The twenty that ran give 1.23% (mean plus three
-   sigma; schematic, the check of 2026-12-25). A 10 us ramp ran the whole circuit through start-up at tt and is
-   the next thing to try here.
+   0.25 us, inside the ramp, and the twenty that ran gave 1.23% (mean plus
+   three sigma).
+
+   With the ramp written as a point every 1 ns, as for the excite bench,
+   27 of the 30 samples run. Samples 14, 21 and 30 still stop with
+   "timestep too small" between 3.2 and 3.6 us, where the start-up circuit
+   switches the core on. The 27 give 1.34% (mean plus three sigma, worst
+   1.16%; schematic, ``signoff sim signoff/exciter.toml match --samples
+   30``). That the start-up's release depends on the time step is a fault
+   of the start-up circuit, which is redesigned with the reference.

@@ -41,10 +41,10 @@ recorded runs that come with the corner work. Until then they are not run.
        too long.
      - blocker
      - A separate reversal bench at reltol 1e-5 over a short window, clocked
-       fast up to each reversal. The excite bench was to keep the function
-       and power rows at default tolerance, but with the sequencer counting
-       ngspice stops at a clock edge below reltol 1e-5, so it runs at 1e-5
-       too (design notes).
+       fast up to each reversal. The excite bench keeps the function and
+       power rows at default tolerance, with every edge of its clock, reset
+       and supply ramp written point by point so that the sequencer's
+       transistor netlist runs (design notes).
      - Rows ``reversal_excursion`` and ``reversal_settling`` at every corner;
        CPU time of each bench in the README.
    * - 4

@@ -4,40 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts waveform.tcl]
 set cases [file join $here cases]
 
-set failures 0
-set count 0
-
-proc check {name script expected {tolerance 1e-9}} {
-    global failures count
-    incr count
-    if {[catch {uplevel 1 $script} result]} {
-        puts "FAIL $name: error $result"
-        incr failures
-        return
-    }
-    if {abs($result - $expected) > $tolerance * abs($expected)} {
-        puts "FAIL $name: got $result, expected $expected"
-        incr failures
-        return
-    }
-    puts "pass $name: $result"
-}
-
-proc check_error {name script pattern} {
-    global failures count
-    incr count
-    if {![catch {uplevel 1 $script} result]} {
-        puts "FAIL $name: no error, got $result"
-        incr failures
-        return
-    }
-    if {![string match $pattern $result]} {
-        puts "FAIL $name: wrong error '$result'"
-        incr failures
-        return
-    }
-    puts "pass $name: refused ($result)"
-}
+source [file join $here testing.tcl]
 
 # Build an exponential settling from 10 mV to -10 mV
 proc exponential {tau step} {
@@ -85,5 +52,4 @@ check_error "empty worst" {waveform::worst {}} "*no values*"
 check_error "text in worst" {waveform::worst {1 nan?}} "*not a number*"
 check_error "missing column" {waveform::column $fall 3} "*no column*"
 
-puts "waveform tests: [expr {$count - $failures}] of $count passed"
-exit [expr {$failures > 0}]
+finish "waveform tests"

@@ -38,14 +38,16 @@ and a sink. A make-before-break bridge reverses it through the sensor at
 ## Results
 
 Every figure below comes from the schematic (xschem leaf cells, the Yosys
-netlist of the sequencer and estimated wire loads) simulated in ngspice 45,
-in the run of `signoff run signoff/exciter.toml` made by `make check` on
-2026-12-25. Nothing is drawn or extracted yet, so no figure is signed off.
+netlist of the sequencer and estimated wire loads) simulated in ngspice 45.
+The excite and match figures come from `signoff sim` runs of those benches
+on 2026-12-25, the others from the run of `signoff run signoff/exciter.toml`
+made by `make check` on 2026-12-25. Nothing is drawn or extracted yet, so no
+figure is signed off.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_typical | 19.2 to 20.8 mV | no figure | | | excite |
-| function_corners | at most 4% | no figure | no figure | no figure | excite |
+| function_typical | 19.2 to 20.8 mV | 19.97 mV | | | excite |
+| function_corners | at most 4% | 0.26% | 3.52% | 9.58% | excite |
 | accuracy | at most 4% | 1.75% | 3.53% | 9.57% | trim |
 | drift | at most 2.5% | 1.50% | 3.61% | 4.57% | trim |
 | trim_span_down | at least 20% | 22.2% | 22.2% | 22.2% | trim |
@@ -55,23 +57,24 @@ in the run of `signoff run signoff/exciter.toml` made by `make check` on
 | reversal_excursion | at most 0.4 mV | 0.053 mV | 0.054 mV | 0.065 mV | reversal |
 | reversal_settling | at most 5 us | 1.77 us | 1.77 us | 3.14 us | reversal |
 | load_regulation | at most 0.5% | | 0.014% | | loadreg |
-| mismatch | at most 2% (mean + 3 sigma) | 1.23% from 20 of 30 samples | | | match |
-| power | at most 30 uW | no figure | | | excite |
+| mismatch | at most 2% (mean + 3 sigma) | 1.34% from 27 of 30 samples | | | match |
+| power | at most 30 uW | 5.78 uW | | | excite |
 | startup | at most 100 us | 31.1 us | 40.6 us | 57.3 us | startup, 1 us ramp |
 | reference_loop_margin | at least 45 deg | 157.8 deg | 164.6 deg | 161.3 deg | refloop |
 | buffer_loop_margin | at least 45 deg | 51.0 deg | 52.4 deg | 50.6 deg | bufloop, 50 pF on COM |
 
-With a 1 ms supply ramp the current is already within 1% when the supply
-reaches 90%, so the startup figure is 0 us at every corner. The trim search
-picks code 19 at tt, 8 at slow and 31 at fast, where the top of the range
-still leaves the current 5% low at 27 C.
+The excite bench searches the trim code on the analog blocks alone at 27 C
+and 1.2 V, then runs the whole circuit with that code, sequencer included,
+from park through one excitation period. It picks code 19 at tt, 8 at slow
+and 31 at fast, where the top of the range still leaves the current 5.5% low
+at 27 C. The settled sensor voltage at tt is +9.993 mV and -9.974 mV, and
+the supply power includes the sequencer clocked at 1 MHz.
 
-The excite bench gives no figure yet. From a supply ramp the whole circuit
-runs through start-up and park, and the reversal bench runs at every corner,
-but in the excite bench ngspice stops with "timestep too small" on the
-sequencer's first counts. Ten of the thirty mismatch samples stop in their
-supply ramp in the same way. The design notes keep what was tried, and every
-open row is listed in `signoff/pending`.
+With a 1 ms supply ramp the current is already within 1% when the supply
+reaches 90%, so the startup figure is 0 us at every corner. Three of the
+thirty mismatch samples stop with "timestep too small" where the start-up
+circuit switches the core on. The design notes keep what was tried, and
+every open row is listed in `signoff/pending`.
 
 ## Using it
 
@@ -82,11 +85,10 @@ run that ends in SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make demo` | netlists the cells, synthesises the sequencer, runs the whole circuit at tt and plots the sensor voltage in `doc/plots/excite_tt.png` |
+| `make demo` | netlists the cells, synthesises the sequencer, runs the excite bench at tt and plots the sensor voltage in `doc/plots/excite_tt.png` |
 | `make check` | runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints the pending list |
 
-`make demo` stops today on the sequencer's first counts, as the results
-above say. `make plots` draws the datasheet's plots from the last check.
+`make plots` draws the datasheet's plots from the last check.
 `.ci/run` installs the packages and calls `make check`.
 
 ## CPU time of each bench
