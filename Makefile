@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist seq demo plots test check clean schematics
+.PHONY: all netlist seq demo plots test check clean schematics reversal-compare
 
 all: netlist seq
 
@@ -38,7 +38,7 @@ schematics:
 	tclsh scripts/supply_ramp.tcl benches/supply_ramp.inc
 
 # Synthesise the sequencer and write its transistor-level netlist
-seq: build/seq/exc_seq.spice
+seq: build/seq/exc_seq.spice build/seq/exc_seq.vvp
 
 build/seq/exc_seq.json: rtl/exc_seq.sv scripts/synth_seq.tcl
 	yosys -q -c scripts/synth_seq.tcl
@@ -46,9 +46,19 @@ build/seq/exc_seq.json: rtl/exc_seq.sv scripts/synth_seq.tcl
 build/seq/exc_seq.spice: build/seq/exc_seq.json scripts/netlist_seq.tcl
 	tclsh scripts/netlist_seq.tcl $< $(STDCELLS) exc_seq $@
 
+# Compile the sequencer for the co-simulated reversal bench
+build/seq/exc_seq.vvp: rtl/exc_seq.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ $<
+
 # Run the whole circuit at typical and plot it
 demo: all
 	tclsh scripts/demo.tcl
+
+# Compare the co-simulated reversal bench with the transistor-level sequencer
+reversal-compare: all
+	tclsh scripts/reversal_compare.tcl > build/reversal_compare.txt; \
+	    status=$$?; cat build/reversal_compare.txt; exit $$status
 
 # Draw the datasheet plots from the runs of the last sign-off
 RUNS ?= build/signoff/exciter/spec

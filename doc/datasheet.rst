@@ -21,6 +21,12 @@ While RST_N is low, both mirrors are parked on COM and the sensor carries no
 current. The outputs of the sequencer are registered, so no phase can
 glitch, and leaving park the sink stays on COM until its half of the period.
 
+.. image:: plots/excite_tt.png
+
+The plot comes from the excite bench at tt (schematic, ``make demo`` of
+2026-12-25): start-up and park until RST_N rises at 80 us, then one
+excitation period with trim code 19.
+
 Trim
 ----
 

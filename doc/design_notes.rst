@@ -151,6 +151,38 @@ Excite bench from a dense clock
    --corner tt``, 16.4 minutes of CPU, of which 2.2 minutes are the
    search).
 
+Reversal bench with the sequencer co-simulated (not adopted)
+   With the excite bench running to its end, the check took 35.5 minutes on
+   eight cores (``.ci/run`` on a clean clone, 2026-12-25), and the three
+   reversal runs set that time at 31 minutes each, because every clock edge
+   of the transistor-level sequencer costs about 13 s of CPU at reltol
+   1e-5. The try: the same deck with the sequencer's RTL in Icarus
+   (``d_cosim``) behind adc bridges on CLK and RST_N, and kit buffers on
+   the supply driving the phase lines (``reversal_cosim``). It runs in 6.5
+   to 7.5 minutes a corner (schematic, ``signoff sim`` at tt, slow and
+   fast).
+
+   Against the transistor-level runs of that check:
+
+   ======  ==============================  ==============================
+   Corner  Excursion (mV), co-sim / gates  Settling (us), co-sim / gates
+   ======  ==============================  ==============================
+   tt      0.024 / 0.053                   1.780 / 1.775
+   slow    0.019 / 0.054                   1.780 / 1.769
+   fast    0.028 / 0.065                   2.456 / 3.139
+   ======  ==============================  ==============================
+
+   The sensor waveforms agree to a few microvolts except at the first
+   switch edge, where the transistor-level sequencer's own clock edge adds
+   about 0.04 mV of kick (10% of the excursion limit), which the
+   co-simulation cannot show. At fast the settling differs by 0.68 us,
+   because the final value is taken 8 us after the edge while the sensor
+   still drifts by about 8 uV, so the time to enter the 7.5 uV band turns on
+   a few microvolts. Both differences are at or over a tenth of their
+   limits, so the transistor-level bench stays in CI, and the CI time
+   stays over its aim until the reversal bench takes its final value from a
+   settled half. ``make reversal-compare`` repeats the comparison.
+
 Mismatch samples stop in their supply ramp (open)
    With the supply-ramp operating point, one of the thirty mismatch samples
    (sample 25) failed every operating-point method. The match bench was

@@ -39,9 +39,8 @@ and a sink. A make-before-break bridge reverses it through the sensor at
 
 Every figure below comes from the schematic (xschem leaf cells, the Yosys
 netlist of the sequencer and estimated wire loads) simulated in ngspice 45.
-The excite and match figures come from `signoff sim` runs of those benches
-on 2026-12-25, the others from the run of `signoff run signoff/exciter.toml`
-made by `make check` on 2026-12-25. Nothing is drawn or extracted yet, so no
+They come from the run of `signoff run signoff/exciter.toml` made by
+`.ci/run` (`make check`) on a clean clone on 2026-12-25. Nothing is drawn or extracted yet, so no
 figure is signed off.
 
 | Row | Limit | tt | slow | fast | Bench |
@@ -73,13 +72,15 @@ the supply power includes the sequencer clocked at 1 MHz.
 With a 1 ms supply ramp the current is already within 1% when the supply
 reaches 90%, so the startup figure is 0 us at every corner. Three of the
 thirty mismatch samples stop with "timestep too small" where the start-up
-circuit switches the core on. The design notes keep what was tried, and
+circuit switches the core on, so signoff gives the mismatch row no figure.
+The 1.34% above is the mean plus three sigma of the values that the other
+27 samples printed in that run (sample standard deviation, worst 1.16%). The design notes keep what was tried, and
 every open row is listed in `signoff/pending`.
 
 ## Using it
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, and these tools on the path:
-ngspice 45, xschem, Yosys, tclsh with tcllib, ImageMagick with the DejaVu
+ngspice 45, xschem, Yosys, Icarus Verilog, tclsh with tcllib, ImageMagick with the DejaVu
 fonts, and `signoff`, the sign-off command that judges every row. Only a
 run that ends in SIGNOFF PASS is signed off.
 
@@ -88,25 +89,35 @@ run that ends in SIGNOFF PASS is signed off.
 | `make demo` | netlists the cells, synthesises the sequencer, runs the excite bench at tt and plots the sensor voltage in `doc/plots/excite_tt.png` |
 | `make check` | runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints the pending list |
 
-`make plots` draws the datasheet's plots from the last check.
+`make plots` draws the datasheet's plots from the last check, and `make
+reversal-compare` compares the co-simulated reversal bench with the
+transistor-level one.
 `.ci/run` installs the packages and calls `make check`.
 
 ## CPU time of each bench
 
-Wall time of each run in that `make check`, one ngspice thread each, eight
-runs at a time on eight cores. The whole check took 30 minutes.
+Wall time of each run in the `.ci/run` of 2026-12-25 on a clean clone, one
+ngspice thread each, eight runs at a time on eight cores. The whole check
+took 35.5 minutes and 231 minutes of CPU, over the 30 minutes that CI aims
+at. The three reversal runs set that time, because each clocks the
+transistor-level sequencer through 111 edges at reltol 1e-5.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| refloop | 2 s | 5 s | 3 s |
-| bufloop | 2.3 min a load | | |
-| match | 20 s a sample | | |
-| trim | 3.9 min | 4.0 min | 3.9 min |
-| ripple | 2.4 min | 2.5 min | 1.7 min |
-| startup | 30 s (1 us ramp), 3.1 min (1 ms ramp) | | |
-| loadreg | | 70 s | |
-| reversal | 26.8 min | 26.4 min | 25.8 min |
-| excite | 19.7 min, then stops | 21.7 min, then stops | 22.7 min, then stops |
+| refloop | 2 s | 5 s | 4 s |
+| bufloop, 1 pF and 50 pF | 2.4 and 2.5 min | 2.3 and 2.2 min | 21 and 22 s |
+| match | 1.3 to 1.6 min a sample | | |
+| trim | 3.8 min | 3.6 min | 3.8 min |
+| ripple | 2.1 min | 2.4 min | 1.7 min |
+| startup, 1 us and 1 ms ramps | 42 s and 3.3 min | 40 s and 4.9 min | 45 s and 2.8 min |
+| loadreg | | 80 s | |
+| reversal | 31.2 min | 31.9 min | 30.6 min |
+| excite | 18.4 min | 18.8 min | 18.3 min |
+
+The same reversals with the sequencer co-simulated in Icarus take 6.5 to 7.5
+minutes a corner, but do not agree with the transistor-level sequencer
+closely enough to replace it (design notes). `make reversal-compare` runs
+both at the three corners, outside CI.
 
 ## Layout
 
