@@ -96,10 +96,11 @@ transistor-level one.
 
 ## CPU time of each bench
 
-Wall time of each run in the `.ci/run` of 2026-12-25 on a clean clone, one
-ngspice thread each, eight runs at a time on eight cores. The whole check
-took 35.5 minutes and 231 minutes of CPU, over the 30 minutes that CI aims
-at. The three reversal runs set that time, because each clocks the
+Wall time of each run in the first `.ci/run` of 2026-12-25 on a clean clone,
+one ngspice thread each, eight runs at a time on eight cores. The whole
+check took 35.5 minutes and 231 minutes of CPU, and 37.3 minutes and 246
+minutes of CPU in a second run on a clean clone, with the same figures.
+Both are over the 30 minutes that CI aims at. The three reversal runs set that time, because each clocks the
 transistor-level sequencer through 111 edges at reltol 1e-5.
 
 | Bench | tt | slow | fast |
