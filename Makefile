@@ -34,7 +34,6 @@ build/cells/%.spice: cells/%.sch
 schematics:
 	tclsh cells/exc_cells.tcl
 	tclsh cells/mirror_sch.tcl
-	tclsh scripts/clock_pwl.tcl benches/reversal_clock.inc
 	tclsh scripts/supply_ramp.tcl benches/supply_ramp.inc
 
 # Synthesise the sequencer and write its transistor-level netlist
@@ -69,6 +68,7 @@ plots:
 test:
 	tclsh tests/test_waveform.tcl
 	tclsh tests/test_pwl.tcl
+	tclsh tests/test_reversal.tcl
 
 check: all test
 	@status=0; for config in $(CONFIGS); do \

@@ -2,15 +2,9 @@
 # Whole-circuit excitation bench
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts pwl.tcl]
+source [file join $root scripts bench.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)]} {
-        puts stderr "excite: $name is not set"
-        exit 1
-    }
-}
-set work $::env(SIGNOFF_DIR)
-cd $work
+bench::start excite
 
 # Timing of the trim search: start-up, then 5 us a code
 set search_start 100e-6
@@ -27,38 +21,6 @@ set edges [pwl::clock_edges $first_edge $period $edge_count]
 proc edge {count} {
     global edges
     return [lindex $edges [expr {$count + 2}]]
-}
-
-# Run one deck and return the figures that it echoes
-proc simulate {name text wanted} {
-    global work
-    set deck [file join $work $name.sp]
-    set log [file join $work $name.log]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    puts "excite: running $name"
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        puts stderr "excite: ngspice failed on $name: $message"
-        exit 1
-    }
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
-    if {[regexp -line {^\s*(Error|ERROR|doAnalyses|.*timestep too small|.*simulation\(s\) aborted).*$} $output line]} {
-        puts stderr "excite: $name: $line"
-        exit 1
-    }
-    set figures [dict create]
-    foreach name $wanted {
-        if {![regexp -line "^$name = (\\S+)\\s*\$" $output -> value] \
-                || ![string is double -strict $value]} {
-            puts stderr "excite: $log has no figure $name"
-            exit 1
-        }
-        dict set figures $name $value
-    }
-    return $figures
 }
 
 # Trim search on the analog blocks alone at 27 C and 1.2 V
@@ -148,11 +110,10 @@ echo "trim_error_pct = $&best_error_pct"
 .endc
 .end
 }]
-set search [simulate search $search_deck {trim_code trim_error_pct}]
+set search [bench::simulate search $search_deck {trim_code trim_error_pct}]
 set code [expr {int([dict get $search trim_code])}]
 if {$code < 0 || $code > 31} {
-    puts stderr "excite: trim search gave no code"
-    exit 1
+    bench::fail "trim search gave no code"
 }
 puts [format "excite: trim code %d, %.3f%% from 1.00 uA at 27 C and 1.2 V" \
     $code [dict get $search trim_error_pct]]
@@ -264,16 +225,15 @@ wrdata excite.txt sensor
 .endc
 .end
 }]
-set excite [simulate excite $excite_deck \
+set excite [bench::simulate excite $excite_deck \
     {positive_pol negative_pol vpp_mv polarity_error_pct supply_uw}]
 
 # Check that the sequencer left park and POL follows the polarity
 set positive_pol [dict get $excite positive_pol]
 set negative_pol [dict get $excite negative_pol]
 if {$positive_pol < 0.9 || $negative_pol > 0.1} {
-    puts stderr [format "excite: POL is %.3f of the supply in the positive half and %.3f in the negative one" \
+    bench::fail [format "POL is %.3f of the supply in the positive half and %.3f in the negative one" \
         $positive_pol $negative_pol]
-    exit 1
 }
 
 puts "trim_code = $code"

@@ -183,6 +183,64 @@ Reversal bench with the sequencer co-simulated (not adopted)
    stays over its aim until the reversal bench takes its final value from a
    settled half. ``make reversal-compare`` repeats the comparison.
 
+Reversal bench after full halves, with the sequencer co-simulated
+   The reversal bench reached its reversals after halves of 3.4 and 11 us
+   (a 20 MHz pre-count) and took its final value 8 us after the edge, where
+   the sensor still drifted at fast. It is now a Tcl command bench that
+   ramps the supply with a point every 1 ns, parks until RST_N rises at
+   80 us, and clocks 152 edges at 1 MHz, so each reversal follows a full
+   50 us half and its final value is the end of the half that follows it.
+   The measurement finds the park exit and both reversals from the phase
+   lines and refuses a half shorter than 49 us on either side.
+
+   Both COM loads were run with the sequencer co-simulated (schematic,
+   ``signoff sim signoff/exciter.toml reversal --corner C``, with ``--at
+   cload_pf=1`` for the 1 pF load, the pad's 1 pF on top of each):
+
+   ======  ======================  ======================
+   Corner  Excursion (mV), 50 / 1  Settling (us), 50 / 1
+   ======  ======================  ======================
+   tt      0.107 / 0.049           1.812 / 1.817
+   slow    0.087 / 0.039           1.841 / 1.814
+   fast    0.127 / 0.058           1.776 / 1.833
+   ======  ======================  ======================
+
+   50 pF doubles the excursion, because the buffer answers the charge that
+   the make edge puts on COM more slowly, while the settling differs by at
+   most 0.06 us (1% of its limit) either way. The bench runs 50 pF.
+
+   The same bench with the sequencer's transistor netlist at 50 pF
+   (schematic, ``signoff sim signoff/exciter.toml reversal_transistor
+   --corner C``) gives the reversal figures below, against the co-simulated
+   sequencer at 50 pF:
+
+   ======  ==============================  ==============================
+   Corner  Excursion (mV), co-sim / gates  Settling (us), co-sim / gates
+   ======  ==============================  ==============================
+   tt      0.107 / 0.099                   1.812 / 1.804
+   slow    0.087 / 0.082                   1.841 / 1.831
+   fast    0.127 / 0.117                   1.776 / 1.768
+   ======  ==============================  ==============================
+
+   The co-simulation reads at most 0.011 mV and 0.010 us higher, under 3%
+   and 0.2% of the limits, so the reversal rows in CI use it. The worse
+   reversal at every corner is the positive one, when the source closes on
+   EXC. The settled sensor voltages agree within 0.1 uV. Each
+   transistor-level run took 44 to 46 minutes and each co-simulated one 11
+   to 13 minutes, with nine runs sharing eight cores. ``make
+   reversal-compare`` repeats both comparisons.
+
+Reversal from an operating point in park (open)
+   The plan starts the reversal bench from its operating point in park. On
+   the analog blocks with the phase lines held in park by kit buffers,
+   Newton, dynamic and true gmin stepping, source stepping and ngspice's
+   transient operating point all failed at tt (reltol 1e-5, 2.9 minutes of
+   CPU), with NaN on every node, the same overshoot of the kit's MOS model
+   that stops the sequencer at a clock edge. The bench therefore still
+   starts from a supply ramp with ``uic`` and parks for 80 us, which the
+   start-up bench shows is longer than any start-up. Operating points
+   without the transient fallback come with the rebuilt reference.
+
 Mismatch samples stop in their supply ramp (open)
    With the supply-ramp operating point, one of the thirty mismatch samples
    (sample 25) failed every operating-point method. The match bench was

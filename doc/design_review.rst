@@ -40,11 +40,13 @@ recorded runs that come with the corner work. Until then they are not run.
        resolves about 0.6 mV, and a whole-period run at fine tolerance takes
        too long.
      - blocker
-     - A separate reversal bench at reltol 1e-5 over a short window, clocked
-       fast up to each reversal. The excite bench keeps the function and
-       power rows at default tolerance, with every edge of its clock, reset
-       and supply ramp written point by point so that the sequencer's
-       transistor netlist runs (design notes).
+     - A separate reversal bench at reltol 1e-5 with the sequencer's logic
+       co-simulated in Icarus, each reversal after a full 50 us half,
+       checked against the transistor-level sequencer in a recorded run at
+       each corner. The excite bench keeps the function and power rows at
+       default tolerance on the transistor-level sequencer, with every edge
+       of its clock, reset and supply ramp written point by point
+       (design notes).
      - Rows ``reversal_excursion`` and ``reversal_settling`` at every corner;
        CPU time of each bench in the README.
    * - 4

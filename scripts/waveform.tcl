@@ -86,6 +86,25 @@ proc waveform::first_crossing {points level start} {
     error "waveform: no crossing of $level after $start"
 }
 
+# List every crossing of level as {time direction}, direction 1 rising, -1 falling
+proc waveform::crossings {points level} {
+    set found {}
+    set previous {}
+    foreach point $points {
+        lassign $point time value
+        if {$previous ne ""} {
+            lassign $previous time0 value0
+            if {$value0 < $level && $value >= $level} {
+                lappend found [list [expr {$time0 + ($level - $value0) * ($time - $time0) / ($value - $value0)}] 1]
+            } elseif {$value0 >= $level && $value < $level} {
+                lappend found [list [expr {$time0 + ($level - $value0) * ($time - $time0) / ($value - $value0)}] -1]
+            }
+        }
+        set previous $point
+    }
+    return $found
+}
+
 # Return the value at a time, by linear interpolation
 proc waveform::value_at {points when} {
     set previous {}

@@ -52,4 +52,12 @@ check_error "empty worst" {waveform::worst {}} "*no values*"
 check_error "text in worst" {waveform::worst {1 nan?}} "*not a number*"
 check_error "missing column" {waveform::column $fall 3} "*no column*"
 
+# Crossings of a level in both directions
+set pulse {{0 0} {1e-6 0} {2e-6 1.2} {5e-6 1.2} {6e-6 0}}
+check "crossings, count" {llength [waveform::crossings $pulse 0.6]} 2
+check "crossings, rising time" {lindex [waveform::crossings $pulse 0.6] 0 0} 1.5e-6 1e-9
+check "crossings, rising sign" {lindex [waveform::crossings $pulse 0.6] 0 1} 1
+check "crossings, falling time" {lindex [waveform::crossings $pulse 0.6] 1 0} 5.5e-6 1e-9
+check "crossings, falling sign" {lindex [waveform::crossings $pulse 0.6] 1 1} -1
+
 finish "waveform tests"

@@ -1,0 +1,157 @@
+#!/usr/bin/env tclsh
+# Whole-circuit reversal bench
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts pwl.tcl]
+source [file join $root scripts bench.tcl]
+
+bench::start reversal
+
+# Sequencer as transistors or co-simulated in Icarus
+set mode [lindex $argv 0]
+if {$mode ni {cosim transistor}} {
+    bench::fail "give cosim or transistor, not '$mode'"
+}
+
+# The worse COM load of the recorded run of both
+set cload_pf 50
+if {[info exists ::env(SIGNOFF_CLOAD_PF)]} {
+    set cload_pf $::env(SIGNOFF_CLOAD_PF)
+}
+if {![string is double -strict $cload_pf] || $cload_pf < 0} {
+    bench::fail "COM load '$cload_pf' pF is not a capacitance"
+}
+
+# Start-up and park, then the sequencer's edges. Edge n + 3 clocks count n,
+# so the reversals fall on edges 53 and 103 and the run ends on edge 153,
+# each after a full half.
+set reset_time 80e-6
+set period 1e-6
+set first_edge [expr {$reset_time + 0.5e-6}]
+set edges [pwl::clock_edges $first_edge $period 153]
+set stop [lindex $edges end]
+
+set supply {}
+pwl::ramp supply 0 1e-6 0 1 1e-9
+set clock {0 0}
+pwl::clock clock [lrange $edges 0 end-1] $period
+
+# The co-simulation starts its inputs at 0 and resets only on a falling
+# edge, so there RST_N pulses high for 8 ns before park
+set reset {0 0}
+if {$mode eq "cosim"} {
+    pwl::edge reset 2e-9 0 1
+    pwl::edge reset 10e-9 1 0
+}
+pwl::edge reset $reset_time 0 1
+
+if {$mode eq "transistor"} {
+    set phase_prefix xdut.
+    set sequencer [string map [list @top@ [file join $root spice exc_top.spice]] {
+.include @top@
+Xdut vdd_pin 0 clk_pin rst_pin trim0 trim1 trim2 trim3 trim4 exc com pol exc_top
+cpad_pol pol 0 1p
+}]
+} else {
+    set logic [file join $root build seq exc_seq.vvp]
+    if {![file readable $logic]} {
+        bench::fail "$logic is missing (make seq)"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        bench::fail "PDK_ROOT is not set"
+    }
+    set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set phase_prefix ""
+    set sequencer [string map [list @logic@ $logic @cells@ $cells] {
+.include @cells@
+
+* Sequencer logic in Icarus, with kit buffers on the supply driving the
+* phase lines as the flip-flops' own output stages do
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+.model seq_logic d_cosim simulation="ivlng" sim_args=["@logic@"]
+ainputs [clk_pin rst_pin] [clk_logic rst_logic] logic_in
+aseq [clk_logic rst_logic] [src_exc_logic src_dump_logic snk_exc_logic snk_dump_logic pol_logic] seq_logic
+aoutputs [src_exc_logic src_dump_logic snk_exc_logic snk_dump_logic]
++ [src_exc_in src_dump_in snk_exc_in snk_dump_in] logic_out
+xsrc_exc src_exc src_exc_in vdd_pin 0 sg13g2_buf_1
+xsrc_dump src_dump src_dump_in vdd_pin 0 sg13g2_buf_1
+xsnk_exc snk_exc snk_exc_in vdd_pin 0 sg13g2_buf_1
+xsnk_dump snk_dump snk_dump_in vdd_pin 0 sg13g2_buf_1
+
+* Phase line loads as in the top level
+cw_src_exc src_exc 0 10f
+cw_src_dump src_dump 0 10f
+cw_snk_exc snk_exc 0 10f
+cw_snk_dump snk_dump 0 10f
+
+Xdut vdd_pin 0 trim0 trim1 trim2 trim3 trim4 exc com src_exc src_dump snk_exc snk_dump exc_analog
+}]
+}
+set phases {}
+foreach line {src_exc src_dump snk_exc snk_dump} {
+    lappend phases "v($phase_prefix$line)"
+}
+
+set deck [string map [list \
+    @sequencer@ $sequencer \
+    @header@ $::env(SIGNOFF_HEADER) @netlist@ $::env(SIGNOFF_NETLIST) \
+    @analog@ [file join $root spice exc_analog.spice] \
+    @supply@ [pwl::source vsupply supply 0 $supply] \
+    @reset@ [pwl::source vreset reset_source 0 $reset] \
+    @clock@ [pwl::source vclock clock_source 0 $clock] \
+    @cload@ $cload_pf \
+    @phases@ [join $phases] \
+    @start@ [format %.9g $reset_time] \
+    @stop@ [format %.9g $stop]] {exciter reversal, whole circuit at fine tolerance through two reversals
+
+.include @header@
+.include @netlist@
+.include @analog@
+
+* Resolve 10 uV on nodes near 0.6 V
+.option reltol=1e-5 method=gear
+
+* Supply, ramped with a point every 1 ns
+@supply@
+rsupply supply vdd_pin 1
+
+* RST_N and the 1 MHz clock, each edge written point by point
+@reset@
+rreset reset_source rst_pin 100
+@clock@
+rclock clock_source clk_pin 100
+cpad_clk clk_pin 0 0.2p
+@sequencer@
+* Code 16, since the reversal figures are ratios of the settled swing
+rtrim0 trim0 0 100
+rtrim1 trim1 0 100
+rtrim2 trim2 0 100
+rtrim3 trim3 0 100
+rtrim4 trim4 vdd_pin 100
+
+* Sensor, pads and the external load on COM
+rsensor exc com 10k
+csensor exc com 10p
+cpad_exc exc 0 1p
+cpad_com com 0 1p
+cload com 0 @cload@p
+
+.save v(exc) v(com) @phases@
+
+.control
+set num_threads=1
+tran 50n @stop@ @start@ uic
+let sensor = v(exc) - v(com)
+wrdata reversal.txt sensor @phases@
+echo "written = 1"
+.endc
+.end
+}]
+
+puts "reversal: $mode sequencer, $cload_pf pF on COM"
+bench::simulate reversal $deck written
+if {[catch {exec tclsh [file join $root scripts post_reversal.tcl] 2>@1} output]} {
+    bench::fail $output
+}
+puts $output
+puts "cload_pf = $cload_pf"
