@@ -53,8 +53,8 @@ figure is signed off.
 | trim_span_up | at least 20% | 20.8% | 20.8% | 20.8% | trim |
 | trim_step | at most 1.5% | 1.40% | 1.40% | 1.40% | trim |
 | ripple | at most 1% | 0.48% | 0.38% | 0.68% | ripple |
-| reversal_excursion | at most 0.4 mV | 0.053 mV | 0.054 mV | 0.065 mV | reversal |
-| reversal_settling | at most 5 us | 1.77 us | 1.77 us | 3.14 us | reversal |
+| reversal_excursion | at most 0.4 mV | 0.107 mV | 0.087 mV | 0.127 mV | reversal, 50 pF on COM |
+| reversal_settling | at most 5 us | 1.81 us | 1.84 us | 1.78 us | reversal, 50 pF on COM |
 | load_regulation | at most 0.5% | | 0.014% | | loadreg |
 | mismatch | at most 2% (mean + 3 sigma) | 1.34% from 27 of 30 samples | | | match |
 | power | at most 30 uW | 5.78 uW | | | excite |
@@ -91,34 +91,34 @@ run that ends in SIGNOFF PASS is signed off.
 
 `make plots` draws the datasheet's plots from the last check, and `make
 reversal-compare` compares the co-simulated reversal bench with the
-transistor-level one.
+transistor-level one and the two COM loads.
 `.ci/run` installs the packages and calls `make check`.
 
 ## CPU time of each bench
 
-Wall time of each run in the first `.ci/run` of 2026-12-25 on a clean clone,
-one ngspice thread each, eight runs at a time on eight cores. The whole
-check took 35.5 minutes and 231 minutes of CPU, and 37.3 minutes and 246
-minutes of CPU in a second run on a clean clone, with the same figures.
-Both are over the 30 minutes that CI aims at. The three reversal runs set that time, because each clocks the
-transistor-level sequencer through 111 edges at reltol 1e-5.
+Wall time of each run in the `.ci/run` of 2026-12-25 on a clean clone, one
+ngspice thread each, eight runs at a time on eight cores. The whole check
+took 23.2 minutes and about 176 minutes of CPU. The excite runs set that
+time, because each clocks the transistor-level sequencer through 104 edges.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| refloop | 2 s | 5 s | 4 s |
-| bufloop, 1 pF and 50 pF | 2.4 and 2.5 min | 2.3 and 2.2 min | 21 and 22 s |
-| match | 1.3 to 1.6 min a sample | | |
-| trim | 3.8 min | 3.6 min | 3.8 min |
-| ripple | 2.1 min | 2.4 min | 1.7 min |
-| startup, 1 us and 1 ms ramps | 42 s and 3.3 min | 40 s and 4.9 min | 45 s and 2.8 min |
-| loadreg | | 80 s | |
-| reversal | 31.2 min | 31.9 min | 30.6 min |
-| excite | 18.4 min | 18.8 min | 18.3 min |
+| refloop | 3 s | 6 s | 6 s |
+| bufloop, 1 pF and 50 pF | 2.9 and 2.9 min | 2.8 and 2.7 min | 30 and 30 s |
+| match | 0.9 to 1.9 min a sample, 42 min in all | | |
+| trim | 3.9 min | 3.9 min | 4.2 min |
+| ripple | 2.4 min | 2.4 min | 1.6 min |
+| startup, 1 us and 1 ms ramps | 54 s and 4.3 min | 54 s and 4.7 min | 48 s and 3.2 min |
+| loadreg | | 1.3 min | |
+| reversal | 10.7 min | 12.1 min | 10.2 min |
+| excite | 17.6 min | 18.5 min | 18.4 min |
 
-The same reversals with the sequencer co-simulated in Icarus take 6.5 to 7.5
-minutes a corner, but do not agree with the transistor-level sequencer
-closely enough to replace it (design notes). `make reversal-compare` runs
-both at the three corners, outside CI.
+The reversal bench runs the sequencer's logic in Icarus and its phase lines
+through kit buffers. The same bench with the sequencer's transistor netlist
+(`reversal_transistor`, outside CI) takes 44 to 46 minutes a corner and
+gives the same figures within 0.011 mV and 0.010 us (design notes). `make
+reversal-compare` runs both benches at the three corners and both COM
+loads.
 
 ## Layout
 
