@@ -162,19 +162,33 @@ foreach {kind name} {iopin VDD iopin VSS iopin ISRC iopin ISNK iopin EXC iopin C
   port $kind $name
 }
 set switches {
-  SE SRC_EXC  ISRC EXC 1.5u 0.75u
-  SD SRC_DUMP ISRC COM 1.5u 0.75u
-  KE SNK_EXC  ISNK EXC 1u   0.5u
-  KD SNK_DUMP ISNK COM 1u   0.5u
+  SE SRC_EXC  ISRC EXC 1.5u 0.75u {}
+  SD SRC_DUMP ISRC COM 1.5u 0.75u SRC_EXC
+  KE SNK_EXC  ISNK EXC 1u   0.5u  {}
+  KD SNK_DUMP ISNK COM 1u   0.5u  SNK_EXC
 }
-foreach {tag phase from to width dummy} $switches {
+foreach {tag phase from to width dummy partner} $switches {
   newrow
-  mos lv_nmos MN1$tag 0.3u 0.13u ${phase}_B $phase VSS VSS "input inverter, light load on the flip-flop"
-  mos lv_pmos MP1$tag 0.6u 0.13u ${phase}_B $phase VDD VDD "input inverter"
+  if {$partner eq ""} {
+    mos lv_nmos MN1$tag 0.3u 0.13u ${phase}_B $phase VSS VSS "input inverter, light load on the flip-flop"
+    mos lv_pmos MP1$tag 0.6u 0.13u ${phase}_B $phase VDD VDD "input inverter"
+  } else {
+    mos lv_nmos MN1$tag 0.3u 0.13u ${phase}_B $phase VSS VSS "input NOR with the open EXC switch, so that the dump switch closes whenever the EXC switch is open"
+    mos lv_nmos MI1$tag 0.3u 0.13u ${phase}_B ${partner}_B VSS VSS "input NOR"
+    mos lv_pmos MP1$tag 1.2u 0.13u ${phase}_P $phase VDD VDD "input NOR, series pair twice as wide to keep the inverter's rise"
+    mos lv_pmos MQ1$tag 1.2u 0.13u ${phase}_B ${partner}_B ${phase}_P VDD "input NOR"
+  }
   mos lv_nmos MN2$tag 0.3u 0.13u ${phase}_G ${phase}_B VSS VSS "gate driver, minimum length so that its input barely kicks the gate"
   mos lv_pmos MP2$tag 0.6u 0.13u ${phase}_G ${phase}_B VDD VDD "gate driver"
-  mos lv_nmos MN3$tag 0.3u 0.13u ${phase}_D $phase VSS VSS "dummy driver, fed from the phase so that its edge meets the gate edge"
-  mos lv_pmos MP3$tag 0.6u 0.13u ${phase}_D $phase VDD VDD "dummy driver"
+  if {$partner eq ""} {
+    mos lv_nmos MN3$tag 0.3u 0.13u ${phase}_D $phase VSS VSS "dummy driver, fed from the phase so that its edge meets the gate edge"
+    mos lv_pmos MP3$tag 0.6u 0.13u ${phase}_D $phase VDD VDD "dummy driver"
+  } else {
+    mos lv_nmos MN3$tag 0.3u 0.13u ${phase}_D $phase VSS VSS "dummy driver, the same NOR as the input so that it follows the gate"
+    mos lv_nmos MI3$tag 0.3u 0.13u ${phase}_D ${partner}_B VSS VSS "dummy driver"
+    mos lv_pmos MP3$tag 1.2u 0.13u ${phase}_Q $phase VDD VDD "dummy driver"
+    mos lv_pmos MQ3$tag 1.2u 0.13u ${phase}_D ${partner}_B ${phase}_Q VDD "dummy driver"
+  }
   newrow
   mos lv_nmos MS$tag $width 0.5u $to ${phase}_G $from VSS "switch, $width/0.5 for 20 mV at slow and little charge"
   mos lv_nmos MA$tag $dummy 0.5u $to ${phase}_D $to VSS "half-size dummy, cancels the injection into $to"

@@ -20,6 +20,10 @@ never sees a load step. POL is high while the source drives EXC.
 While RST_N is low, both mirrors are parked on COM and the sensor carries no
 current. The outputs of the sequencer are registered, so no phase can
 glitch, and leaving park the sink stays on COM until its half of the period.
+The flip-flops power up in any state, so until RST_N or the first clock edge
+acts, the bridge closes a mirror's switch to COM whenever its switch to EXC
+is open. Hold RST_N low while the supply comes up if the sensor must carry no
+current before the first period.
 
 .. image:: plots/excite_tt.png
 

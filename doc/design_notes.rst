@@ -71,6 +71,59 @@ that is not a committed bench), the untrimmed current moved +24.5% (hv slow,
 lv fast) and -34% (hv fast, lv slow) from tt, outside the trim span of about
 -22% and +21%. See the design review, row 12.
 
+Reference core, second cut (not adopted)
+----------------------------------------
+
+A second cut kept M1, M2 (K = 8), the lv triode device M3, the tail-less
+OTA and the pMOS mirrors, and took M3's gate from an lv diode M4 made of
+M3's own segments and fed with twice the core current, in place of a level
+shift from VX. The lv threshold then cancels between M3 and M4, and the hv
+threshold sets only VX. Every hv device that sets a ratio was a 10/4 unit
+(M1 4 units, M2 32, the OTA inputs one each), M3 and M4 were 16 and 48
+segments of 0.15/1 in series, and the start-up released on a copy of the
+core current alone.
+
+Tries, in order (bare core, schematic):
+
+1. The plan's level shift, M3's gate at VX plus a PTAT voltage, probed with
+   the shift as an ideal source in scratch decks. Shifts of 0.28, 0.45 and
+   0.6 V left a slope of -0.21, -0.13 and -0.10 %/K, and at 0.28 V the
+   crossed sections gave 0.743 and 1.240 of tt. An hv device of M1's
+   length that shares M1's gate and source carries a fixed fraction of M1's
+   current, so it cannot supply a rising term.
+2. M4 of 48 segments, M3 of 16 (the cut below).
+3. M4 of 32 and M3 of 12: drift 4.7%, 5.2% and 4.2% at tt, slow and fast,
+   IR 154 nA.
+4. M3 of 17 to bring IR to 116 nA: 112.6 nA, drift 4.5%, 5.0% and 3.8%.
+5. A Miller capacitor of 0.73 pF for the larger OTA inputs: the phase
+   margin at fast fell from 41.9 to 2.7 deg.
+
+Measured on the cut of try 2 (schematic, ``signoff sim`` of the extended
+refcore bench at tt, slow and fast, and of a crossed-section command bench
+at tt):
+
+=============================  ========  ========  ========  ==========
+Figure                         tt        slow      fast      Budget
+=============================  ========  ========  ========  ==========
+IR at 27 C (nA)                126.5     120.7     129.2     116
+Drift, -20 to 85 C (%)         3.93      3.85      3.24      1.5
+Into M3's gate at 85 C (%)     1.89      0.62      4.34      0.3 (fast)
+Into VX at 85 C (%)            0.012     0.011     0.016     0.3 (fast)
+=============================  ========  ========  ========  ==========
+
+The crossed sections gave 1.028 (hv slow, lv fast) and 0.958 (hv fast, lv
+slow) of tt, against 1.245 and 0.66 for the first cut, and 30 mismatch
+samples at tt gave a sigma over mean of 2.96%, against 31%. The cut was not
+adopted, for four reasons. The drift is the curvature of M3's conductance
+times VS, which falls 3 to 4% at -20 C with the slope nulled at 27 C. M3
+and M4 tunnel with their gates at 0.85 to 1.0 V. The reference loop found
+its operating point at tt and slow only through the transient fallback, and
+a bare-core transient from a 1 us supply ramp at tt (scratch deck, 1 ns
+step limit) passed 60 nA at 0.68 us and then fell back to 9 pA by 20 us, so
+the released core did not hold itself on. The whole analog chain ran with
+it (``signoff sim signoff/exciter.toml trim --corner tt``): code 8,
+accuracy 4.13% and drift 4.04%.
+
 Operating points of the analog blocks
 -------------------------------------
 
@@ -229,6 +282,24 @@ Reversal bench after full halves, with the sequencer co-simulated
    transistor-level run took 44 to 46 minutes and each co-simulated one 11
    to 13 minutes, with nine runs sharing eight cores. ``make
    reversal-compare`` repeats both comparisons.
+
+Bridge interlock
+   The flip-flops of the sequencer power up in any state, and until RST_N
+   or the first clock edge acts, both switches of a mirror can be open.
+   The mirror's output then runs to a rail, and its cascode and unit
+   devices leave saturation. The dump switch's driver now takes its input
+   through a NOR with the inverse of the same mirror's EXC phase, so the
+   dump switch is closed whenever the EXC switch is open. The dummy driver
+   uses the same NOR, so that the dummies still switch against the gate.
+   In normal operation every count that opens an EXC switch already
+   closes its dump switch, so no edge moves.
+
+   The interlock bench ties all four phase lines low through 100 Ohm and
+   starts from the supply ramp. At tt the source's output sits 4.2 mV and
+   the sink's 6.3 mV from COM (schematic, ``signoff sim
+   signoff/exciter.toml interlock --corner tt``). With the planted fault
+   that wires the source's NOR to SRC_EXC in place of its inverse, the
+   source's output sits 601 mV from COM, at the supply.
 
 Reversal from an operating point in park (open)
    The plan starts the reversal bench from its operating point in park. On

@@ -3,7 +3,8 @@ Design review
 
 The findings below were raised against the plan before any block was sized,
 and the plan carries their fixes. Rows 12 and 13 come from a second review of
-the plan and the specification.
+the plan and the specification, and rows 14 to 32 from the review of the
+first whole circuit and of the revised plan.
 
 Where the covering test is a row of the sign-off configuration, the row is
 named as it stands in the limits. Runs outside CI are make targets or
@@ -137,3 +138,183 @@ recorded runs that come with the corner work. Until then they are not run.
        extracted netlist.
      - The drawn core stands in the pending list, and the ripple row stays
        pending until its extracted netlist exists.
+   * - 14
+     - Cause of row 12. The current goes as 1/(Vov3 - n VT), 0.34%/mV at Vov3
+       = 0.33 V, and Vov3 cannot exceed about the hv-to-lv threshold
+       difference while M3's gate sits at VX. Over tt, ss, ff and the crossed
+       sections the bare core spans 71.5 to 134.5 nA, a ratio of 1.88 against
+       the trim's 1.6.
+     - blocker
+     - Raise Vov3 to about 0.6 V, for example by a PTAT level shift of M3's
+       gate, and show that start-up leaves the low state that an ideal shift
+       showed. Open: a second cut with M3's gate on an lv diode held the
+       crossed sections to 1.028 and 0.958 of tt but missed drift and start-
+       up, and was not adopted (design notes).
+     - Bare-core rows at both crossed sections in the project's configuration
+       and the trim bench there. Not built yet, listed as
+       ``crossed_corners``.
+   * - 15
+     - M4 shares M1's gate and source, so IR = I_TD / (1 - a) multiplies the
+       error of its share a by 2.2, with M1 at 0.6 um2. At tt and code 16 the
+       mismatch samples put the output between 0.52 and 1.99 uA, and the
+       mismatch row cannot see it.
+     - blocker
+     - A rising term whose share does not multiply a small device's error,
+       and tens of um2 for M1, M2, M4 and the OTA inputs. Open, with the
+       reference.
+     - A project row on the untrimmed IR over 30 samples, and the trim and
+       accuracy over the 30 samples as a make target. Not built yet.
+   * - 16
+     - M4's share rises through the hv reverse short-channel difference
+       between L = 0.6 and 10 um. The share for zero slope moves from 0.525
+       at slow to 0.581 at fast, so one weighting leaves the bare core at
+       3.25% and 4.58%.
+     - major
+     - Equal lengths for every device that sets a ratio, and a rising term
+       measured at every corner. Open, with the reference.
+     - Row ``drift`` at slow and fast (listed), and the bare-core bench's
+       slopes at every corner.
+   * - 17
+     - M3's 160 um2 of thin gate draws 1.6% of IR from VX at tt and 5% at lv
+       fast.
+     - major
+     - A smaller gate area at the same W/L, within 0.3% of IR for gate
+       current into any core node at fast and 85 C. Open, with the reference.
+     - The bare-core bench's gate-current print (not built yet); row
+       ``drift`` at fast.
+   * - 18
+     - Code 16 gives 0.961 uA at tt, 3.9% below nominal before any corner,
+       and at fast code 31 reaches only 0.949 uA. The sink's units run at
+       0.11 V at fast, and the polarity split moves from +0.6% at 27 C to
+       -0.6% at 85 C.
+     - major
+     - tt at the geometric centre of the trim's reach (about 1.03 of nominal
+       at code 16), a wide-swing cascode bias with equal drain voltages, and
+       the chain's ratio within 1% of tt at every corner. Open, after the
+       reference.
+     - Row ``accuracy`` at every corner (fast listed); a trim-bench print of
+       the chain's ratio at code 16 (not built yet).
+   * - 19
+     - The reference loop is broken at VG with both compensation capacitors
+       on the driving side, which leaves a positive local loop closed, so the
+       158 deg printed is a wrapped figure.
+     - major
+     - Break the loop where it is single with its loading replicated, and
+       confirm with the closed-loop poles and a small-signal step at every
+       corner. Open.
+     - Row ``reference_loop_margin`` on the repaired bench; a step run at
+       every corner, recorded. Neither is built yet.
+   * - 20
+     - The reversal bench reached its reversals after halves of 3.4 and 11 us
+       and took its final value 8 us after the edge, where the sensor still
+       drifted at fast. COM carried only its pad.
+     - major
+     - Each reversal after a full 50 us half at 1 MHz, the final value at the
+       end of the next half, and 50 pF on COM, the worse load in a recorded
+       run of both. Done. The bench starts from a supply ramp, because no
+       operating point of the analog blocks converges yet.
+     - Rows ``reversal_excursion`` and ``reversal_settling`` at every corner;
+       ``make reversal-compare``.
+   * - 21
+     - The start-up bench ties the bridge phases and has no sequencer. The
+       flip-flops power up in any state, and with both switches of a mirror
+       open its output slews to a rail.
+     - major
+     - Start-up on exc_top with its sequencer, with RST_N low through the
+       ramp and with RST_N high, and bridge drivers that close a mirror's
+       dump switch whenever its EXC switch is open. The interlock is built:
+       each dump switch's driver takes a NOR with the inverse of its EXC
+       phase. The repaired start-up bench is open.
+     - Project rows ``bridge_interlock_source`` and ``bridge_interlock_sink``
+       on the interlock bench (every phase line low), with a planted fault
+       that the first catches. Row ``startup`` on the repaired bench and a
+       brown-out run at slow and fast are not built yet.
+   * - 22
+     - The whole circuit stops at a clock edge with "timestep too small",
+       because the kit's MOS model has no Newton limiting and ngspice retries
+       from a NaN vector.
+     - blocker
+     - Every edge of the clock, reset and supply ramp written point by point,
+       under gear at default tolerance. Done.
+     - Rows ``function_typical``, ``function_corners`` and ``power`` on the
+       excite bench.
+   * - 23
+     - The post scripts were tested only through their primitives, and the
+       reversal windows were typed in against the clock script.
+     - minor
+     - Windows derived from the phase edges, and end-to-end tests on written
+       waveforms. Done for the reversal bench, with reversals away from the
+       old windows. The startup post script is repaired with its bench.
+     - The measurement tests (``make test``).
+   * - 24
+     - Every block bench (trim, ripple, loadreg, refloop, bufloop) finds its
+       operating point only through ngspice's transient fallback.
+     - major
+     - Operating points that converge by Newton or stepping, with the start-
+       up circuit's state set where needed. Open: on the analog blocks every
+       method ends in NaN (design notes).
+     - signoff's notes on each bench. Not met yet.
+   * - 25
+     - The reversal bench spent 74% of its points in a 20 MHz pre-count, and
+       the excite bench's trim search took 14 minutes.
+     - major
+     - No pre-count, the trim search as its own short deck, the sequencer co-
+       simulated in the reversal bench. Done.
+     - The README's CPU table and the CI time.
+   * - 26
+     - The buffer's margin is 51 deg at 50 pF on COM at tt, 6 deg above its
+       limit before mismatch or layout.
+     - minor
+     - A margin of 55 deg or more at every corner, or a recorded reason.
+       Open.
+     - Row ``buffer_loop_margin``.
+   * - 27
+     - The trim multiplies, so its reach is a ratio, and at hv fast with lv
+       slow code 31 leaves 2.1% for the other accuracy terms.
+     - major
+     - Vov3 of about 0.6 V at tt, tt centred on the spread, the reach stated
+       as 0.84 to 1.26 of nominal. Open, with the reference.
+     - The bare-core rows and the trim bench at both crossed sections. Not
+       built yet.
+   * - 28
+     - The first CPU table did not count two COM loads, two reset modes and a
+       clock through the 1 ms ramp.
+     - major
+     - One COM load and one reset mode in CI, the clock from the 90% point,
+       the other cases as recorded runs. Done for the reversal bench, open
+       for startup.
+     - The README's CPU table and the CI time.
+   * - 29
+     - A start-up figure timed to the sensor current's final value is set by
+       the sequencer's make edges, and the simulator's one power-up state
+       never opens both switches of a mirror.
+     - major
+     - Judge each half against its settled value with 2 us masked after each
+       make edge, run 100 us past the 90% point, and start the phase
+       flip-flops by ``.ic`` in a both-open state in one short deck. Open.
+     - Row ``startup`` and the interlock deck. Not built yet.
+   * - 30
+     - At ss the whole circuit stopped inside its 1 us supply ramp.
+     - blocker
+     - The supply ramp written with a point every 1 ns. Done.
+     - Row ``function_corners`` at slow, and every whole-circuit bench at
+       slow.
+   * - 31
+     - A reversal bench over 150 us of clock at reltol 1e-5 costs about 38
+       minutes a corner.
+     - major
+     - The sequencer's logic co-simulated for the reversal bench, compared
+       once with the transistor-level sequencer at reltol 1e-5 at each
+       corner. Done: the co-simulation reads at most 0.011 mV and 0.010 us
+       higher.
+     - The recorded comparison (design notes) and the README's CPU table.
+   * - 32
+     - Whether the reference starts depends on the time step, and mismatch
+       samples stop with "timestep too small" where the start-up switches the
+       core on.
+     - major
+     - A start-up whose release cannot leave the core in its zero state,
+       shown over the 30 samples at every corner with the time step forced
+       small. Open, with the reference.
+     - Row ``mismatch`` on 30 of 30 samples (listed) and the refcore bench's
+       samples.

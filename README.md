@@ -29,7 +29,7 @@ and a sink. A make-before-break bridge reverses it through the sensor at
 | VDD | supply | 1.2 V, 1.14 to 1.26 V, shared with the digital core |
 | VSS | supply | ground and substrate |
 | CLK | input | 1 MHz clock |
-| RST_N | input | active low; while low the bridge is parked with both mirrors on COM |
+| RST_N | input | active low; while low the bridge is parked with both mirrors on COM, and at power-up the bridge keeps a mirror on COM whenever its EXC switch is open |
 | TRIM[4:0] | input | static trim code, code 16 is nominal |
 | EXC | analog | sensor near end, +1.00 uA then -1.00 uA |
 | COM | analog | sensor far end at VDD/2, 1 to 50 pF external load |
@@ -103,7 +103,7 @@ time, because each clocks the transistor-level sequencer through 104 edges.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| refloop | 3 s | 6 s | 6 s |
+| refloop | 2 s | 6 s | 5 s |
 | bufloop, 1 pF and 50 pF | 2.9 and 2.9 min | 2.8 and 2.7 min | 30 and 30 s |
 | match | 0.9 to 1.9 min a sample, 42 min in all | | |
 | trim | 3.9 min | 3.9 min | 4.2 min |
