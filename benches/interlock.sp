@@ -34,8 +34,10 @@ cpad_com com 0 1p
 set num_threads=1
 
 * Start from a supply ramp, as the match bench does, and judge the mirror
-* outputs after the slowest start-up
-tran 100n 100u uic
+* outputs after the slowest start-up. The step is held to 20 ns, because at
+* slow a longer step through the start-up's release ends in "timestep too
+* small".
+tran 100n 100u 0 20n uic
 let source_offset = abs(v(xdut.isrc) - v(com)) * 1e3
 let sink_offset = abs(v(xdut.isnk) - v(com)) * 1e3
 meas tran source_offset_mv max source_offset from=80u to=100u

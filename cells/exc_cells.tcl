@@ -150,7 +150,7 @@ for {set i 1} {$i <= 14} {incr i} {
   mos lv_pmos ML$i {*}$unit(p) COM PBIAS VDD VDD $words
 }
 newrow
-cmim CC 60e-6 60e-6 GATE COM "Miller capacitor, 5.4 pF for 45 deg with 50 pF on COM, bottom plate on COM"
+cmim CC 75e-6 75e-6 GATE COM "Miller capacitor, 8.4 pF for 55 deg or more with 50 pF on COM, bottom plate on COM"
 wireload CWG 2f GATE "wire load"
 wireload CWF 2f FOLD "wire load"
 finish [file join $folder exc_buffer.sch]

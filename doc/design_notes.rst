@@ -297,9 +297,23 @@ Bridge interlock
    The interlock bench ties all four phase lines low through 100 Ohm and
    starts from the supply ramp. At tt the source's output sits 4.2 mV and
    the sink's 6.3 mV from COM (schematic, ``signoff sim
-   signoff/exciter.toml interlock --corner tt``). With the planted fault
+   signoff/exciter.toml interlock --corner tt``). At slow the run first
+   stopped with "timestep too small" at 8.1 us, where the start-up
+   releases the core, and with the supply as a plain 1 us ramp it stopped
+   inside the ramp at 0.40 us. A step held to 20 ns runs at every corner.
+   With the planted fault
    that wires the source's NOR to SRC_EXC in place of its inverse, the
    source's output sits 601 mV from COM, at the supply.
+
+Buffer margin at 50 pF
+   The buffer's margin was 51.0, 52.4 and 50.6 deg at tt, slow and fast
+   with 50 pF on COM, 6 deg above its limit before mismatch or layout.
+   The Miller capacitor grew from 60 by 60 um (5.4 pF) to 75 by 75 um
+   (8.4 pF), which moves the crossover from about 70 to 57 kHz at tt and
+   gives 59.5, 60.8 and 58.9 deg (schematic, ``signoff sim
+   signoff/exciter.toml bufloop --at cload_pf=50`` at each corner, in a
+   scratch copy with the larger capacitor). 90 by 90 um gave 65.8 deg at
+   tt, at 1.4 times the area.
 
 Reversal from an operating point in park (open)
    The plan starts the reversal bench from its operating point in park. On

@@ -266,7 +266,8 @@ recorded runs that come with the corner work. Until then they are not run.
        limit before mismatch or layout.
      - minor
      - A margin of 55 deg or more at every corner, or a recorded reason.
-       Open.
+       Done: the Miller capacitor grew from 5.4 to 8.4 pF, for 59.5, 60.8 and
+       58.9 deg at tt, slow and fast with 50 pF.
      - Row ``buffer_loop_margin``.
    * - 27
      - The trim multiplies, so its reach is a ratio, and at hv fast with lv
