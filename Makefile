@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist seq demo plots test check clean schematics reversal-compare
+.PHONY: all netlist seq demo plots test check clean schematics reversal-compare startup-reset
 
 all: netlist seq
 
@@ -37,7 +37,7 @@ schematics:
 	tclsh scripts/supply_ramp.tcl benches/supply_ramp.inc
 
 # Synthesise the sequencer and write its transistor-level netlist
-seq: build/seq/exc_seq.spice build/seq/exc_seq.vvp
+seq: build/seq/exc_seq.spice build/seq/exc_seq.vvp build/seq/exc_seq_powerup.vvp
 
 build/seq/exc_seq.json: rtl/exc_seq.sv scripts/synth_seq.tcl
 	yosys -q -c scripts/synth_seq.tcl
@@ -45,10 +45,15 @@ build/seq/exc_seq.json: rtl/exc_seq.sv scripts/synth_seq.tcl
 build/seq/exc_seq.spice: build/seq/exc_seq.json scripts/netlist_seq.tcl
 	tclsh scripts/netlist_seq.tcl $< $(STDCELLS) exc_seq $@
 
-# Compile the sequencer for the co-simulated reversal bench
+# Compile the sequencer for the co-simulated benches, alone and powered up
+# with every flip-flop at zero
 build/seq/exc_seq.vvp: rtl/exc_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ $<
+
+build/seq/exc_seq_powerup.vvp: rtl/exc_seq.sv benches/exc_seq_powerup.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -s exc_seq_powerup -o $@ $^
 
 # Run the whole circuit at typical and plot it
 demo: all
@@ -58,6 +63,13 @@ demo: all
 reversal-compare: all
 	tclsh scripts/reversal_compare.tcl > build/reversal_compare.txt; \
 	    status=$$?; cat build/reversal_compare.txt; exit $$status
+
+# Start up with RST_N low through the ramp at every corner and ramp
+startup-reset: all
+	@status=0; for corner in tt slow fast; do for ramp in 1 1000; do \
+	    signoff sim signoff/exciter.toml startup_reset --corner $$corner \
+	        --at ramp_us=$$ramp --out build/startup_reset/$$corner.$$ramp || status=1; \
+	done; done; exit $$status
 
 # Draw the datasheet plots from the runs of the last sign-off
 RUNS ?= build/signoff/exciter/spec
@@ -69,6 +81,7 @@ test:
 	tclsh tests/test_waveform.tcl
 	tclsh tests/test_pwl.tcl
 	tclsh tests/test_reversal.tcl
+	tclsh tests/test_startup.tcl
 
 check: all test
 	@status=0; for config in $(CONFIGS); do \

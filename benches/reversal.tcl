@@ -52,40 +52,8 @@ Xdut vdd_pin 0 clk_pin rst_pin trim0 trim1 trim2 trim3 trim4 exc com pol exc_top
 cpad_pol pol 0 1p
 }]
 } else {
-    set logic [file join $root build seq exc_seq.vvp]
-    if {![file readable $logic]} {
-        bench::fail "$logic is missing (make seq)"
-    }
-    if {![info exists ::env(PDK_ROOT)]} {
-        bench::fail "PDK_ROOT is not set"
-    }
-    set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set phase_prefix ""
-    set sequencer [string map [list @logic@ $logic @cells@ $cells] {
-.include @cells@
-
-* Sequencer logic in Icarus, with kit buffers on the supply driving the
-* phase lines as the flip-flops' own output stages do
-.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
-.model seq_logic d_cosim simulation="ivlng" sim_args=["@logic@"]
-ainputs [clk_pin rst_pin] [clk_logic rst_logic] logic_in
-aseq [clk_logic rst_logic] [src_exc_logic src_dump_logic snk_exc_logic snk_dump_logic pol_logic] seq_logic
-aoutputs [src_exc_logic src_dump_logic snk_exc_logic snk_dump_logic]
-+ [src_exc_in src_dump_in snk_exc_in snk_dump_in] logic_out
-xsrc_exc src_exc src_exc_in vdd_pin 0 sg13g2_buf_1
-xsrc_dump src_dump src_dump_in vdd_pin 0 sg13g2_buf_1
-xsnk_exc snk_exc snk_exc_in vdd_pin 0 sg13g2_buf_1
-xsnk_dump snk_dump snk_dump_in vdd_pin 0 sg13g2_buf_1
-
-* Phase line loads as in the top level
-cw_src_exc src_exc 0 10f
-cw_src_dump src_dump 0 10f
-cw_snk_exc snk_exc 0 10f
-cw_snk_dump snk_dump 0 10f
-
-Xdut vdd_pin 0 trim0 trim1 trim2 trim3 trim4 exc com src_exc src_dump snk_exc snk_dump exc_analog
-}]
+    set sequencer [bench::cosim_sequencer [file join $root build seq exc_seq.vvp]]
 }
 set phases {}
 foreach line {src_exc src_dump snk_exc snk_dump} {

@@ -315,6 +315,48 @@ Buffer margin at 50 pF
    scratch copy with the larger capacitor). 90 by 90 um gave 65.8 deg at
    tt, at 1.4 times the area.
 
+Start-up bench on the whole circuit
+   The start-up bench tied the bridge phases and had no sequencer, and with
+   a 1 ms ramp it gave 0 us by construction. It is now a Tcl command bench
+   on the analog blocks with the sequencer's logic co-simulated in Icarus,
+   as in the reversal bench. The supply ramps in 1000 steps, the clock
+   starts at the supply's 90% point, and the run lasts 154 us from there,
+   so that a full half of each polarity follows the first one. Each half is
+   judged against the settled value of its own polarity, the end of its
+   last full half, and 2 us after each make edge are masked. Park and
+   both-open states count as outside the band.
+
+   The co-simulated flip-flops start at zero, in which both switches of
+   each mirror are open (a bench wrapper forces them at time zero), and
+   RST_N is tied to the supply, so the bridge interlock and the release
+   from that state are in every run. The run with RST_N low through the
+   ramp and released 0.5 us after the 90% point is the ``startup_reset``
+   bench, outside CI.
+
+   Figures, RST_N high (schematic, ``signoff sim signoff/exciter.toml
+   startup --corner C --at ramp_us=R``):
+
+   ======  ===========  ===========
+   Corner  1 us ramp    1 ms ramp
+   ======  ===========  ===========
+   tt      31.9 us      2.0 us
+   slow    55.7 us      2.0 us
+   fast    81.6 us      2.0 us
+   ======  ===========  ===========
+
+   With the 1 ms ramp the reference has settled before the clock starts,
+   and the figure is the two clocks that the reset synchroniser takes
+   before the first half. With the 1 us ramp the sensor voltage overshoots
+   in the first half (10.5 mV at tt against 9.59 mV settled, 13.8 mV at
+   fast against 7.53 mV) and then settles with a time constant of tens of
+   microseconds, which is the reference's own recovery after the start-up
+   releases it. The old bench gave 57.3 us at fast.
+
+   With RST_N low through the 1 us ramp (schematic, ``signoff sim
+   signoff/exciter.toml startup_reset --corner C --at ramp_us=1``) the
+   figures are 31.9, 55.8 and 82.2 us at tt, slow and fast. The 1 ms ramp
+   was not run in that mode.
+
 Reversal from an operating point in park (open)
    The plan starts the reversal bench from its operating point in park. On
    the analog blocks with the phase lines held in park by kit buffers,

@@ -220,15 +220,15 @@ recorded runs that come with the corner work. Until then they are not run.
        flip-flops power up in any state, and with both switches of a mirror
        open its output slews to a rail.
      - major
-     - Start-up on exc_top with its sequencer, with RST_N low through the
-       ramp and with RST_N high, and bridge drivers that close a mirror's
-       dump switch whenever its EXC switch is open. The interlock is built:
-       each dump switch's driver takes a NOR with the inverse of its EXC
-       phase. The repaired start-up bench is open.
-     - Project rows ``bridge_interlock_source`` and ``bridge_interlock_sink``
-       on the interlock bench (every phase line low), with a planted fault
-       that the first catches. Row ``startup`` on the repaired bench and a
-       brown-out run at slow and fast are not built yet.
+     - Start-up on the whole circuit with the sequencer's logic co-simulated,
+       its flip-flops powered up at zero (both switches of each mirror open)
+       and RST_N tied high, and bridge drivers that close a mirror's dump
+       switch whenever its EXC switch is open. Done. RST_N low through the
+       ramp is the startup_reset bench, outside CI.
+     - Row ``startup`` on the repaired bench; project rows
+       ``bridge_interlock_source`` and ``bridge_interlock_sink`` with a
+       planted fault that the first catches. The brown-out run at slow and
+       fast is not built yet.
    * - 22
      - The whole circuit stops at a clock edge with "timestep too small",
        because the kit's MOS model has no Newton limiting and ngspice retries
@@ -242,9 +242,10 @@ recorded runs that come with the corner work. Until then they are not run.
      - The post scripts were tested only through their primitives, and the
        reversal windows were typed in against the clock script.
      - minor
-     - Windows derived from the phase edges, and end-to-end tests on written
-       waveforms. Done for the reversal bench, with reversals away from the
-       old windows. The startup post script is repaired with its bench.
+     - Windows derived from the phase edges, and end-to-end tests of both
+       post scripts on written waveforms. Done, with reversals away from the
+       old windows and a start-up whose polarities settle to different
+       magnitudes, which one band about the final value would mismeasure.
      - The measurement tests (``make test``).
    * - 24
      - Every block bench (trim, ripple, loadreg, refloop, bufloop) finds its
@@ -282,18 +283,20 @@ recorded runs that come with the corner work. Until then they are not run.
        clock through the 1 ms ramp.
      - major
      - One COM load and one reset mode in CI, the clock from the 90% point,
-       the other cases as recorded runs. Done for the reversal bench, open
-       for startup.
+       the other cases as recorded runs. Done.
      - The README's CPU table and the CI time.
    * - 29
      - A start-up figure timed to the sensor current's final value is set by
        the sequencer's make edges, and the simulator's one power-up state
        never opens both switches of a mirror.
      - major
-     - Judge each half against its settled value with 2 us masked after each
-       make edge, run 100 us past the 90% point, and start the phase
-       flip-flops by ``.ic`` in a both-open state in one short deck. Open.
-     - Row ``startup`` and the interlock deck. Not built yet.
+     - Each half judged against the settled value of its polarity with 2 us
+       masked after each make edge, 154 us past the 90% point. The both-open
+       state is the co-simulated flip-flops' power-up state in every start-up
+       run, and the interlock bench holds every phase line low, in place of a
+       deck that starts the transistor flip-flops by .ic, because no
+       operating point of the whole circuit converges.
+     - Row ``startup``; the interlock bench's project rows.
    * - 30
      - At ss the whole circuit stopped inside its 1 us supply ramp.
      - blocker

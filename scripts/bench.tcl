@@ -55,3 +55,40 @@ proc bench::simulate {deck_name text wanted} {
     }
     return $figures
 }
+
+# Deck lines for exc_analog with the sequencer's logic co-simulated in Icarus.
+# Kit buffers on the supply drive the phase lines, as the flip-flops' own
+# output stages do.
+proc bench::cosim_sequencer {logic} {
+    if {![file readable $logic]} {
+        fail "$logic is missing (make seq)"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    return [string map [list @logic@ $logic @cells@ $cells] {
+.include @cells@
+
+* Sequencer logic in Icarus
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+.model seq_logic d_cosim simulation="ivlng" sim_args=["@logic@"]
+ainputs [clk_pin rst_pin] [clk_logic rst_logic] logic_in
+aseq [clk_logic rst_logic] [src_exc_logic src_dump_logic snk_exc_logic snk_dump_logic pol_logic] seq_logic
+aoutputs [src_exc_logic src_dump_logic snk_exc_logic snk_dump_logic]
++ [src_exc_in src_dump_in snk_exc_in snk_dump_in] logic_out
+xsrc_exc src_exc src_exc_in vdd_pin 0 sg13g2_buf_1
+xsrc_dump src_dump src_dump_in vdd_pin 0 sg13g2_buf_1
+xsnk_exc snk_exc snk_exc_in vdd_pin 0 sg13g2_buf_1
+xsnk_dump snk_dump snk_dump_in vdd_pin 0 sg13g2_buf_1
+
+* Phase line loads as in the top level
+cw_src_exc src_exc 0 10f
+cw_src_dump src_dump 0 10f
+cw_snk_exc snk_exc 0 10f
+cw_snk_dump snk_dump 0 10f
+
+Xdut vdd_pin 0 trim0 trim1 trim2 trim3 trim4 exc com src_exc src_dump snk_exc snk_dump exc_analog
+}]
+}

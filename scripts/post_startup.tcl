@@ -1,18 +1,14 @@
 #!/usr/bin/env tclsh
 # Start-up figure from the bench's waveform
-source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] startup.tcl]
 
-set band 0.01
-
-set path [file join $::env(SIGNOFF_DIR) startup.txt]
-set table [waveform::read_table $path]
-set supply [waveform::column $table 0]
-set sensor [waveform::column $table 1]
-
-# Time the settling from the supply reaching 90%
-set final_supply [lindex $supply end 1]
-set start [waveform::first_crossing $supply [expr {0.9 * $final_supply}] 0]
-set settle [waveform::settle_time $sensor $start $band]
-puts [format "post_startup: supply at 90%% after %.3f us, sensor within 1%% %.3f us later" \
-    [expr {$start * 1e6}] [expr {$settle * 1e6}]]
+if {[catch {
+    set table [waveform::read_table [file join $::env(SIGNOFF_DIR) startup.txt]]
+    set settle [startup::measure $table]
+} message]} {
+    puts stderr "post_startup: $message"
+    exit 1
+}
+puts [format "post_startup: each half within 1%% of its settled value %.3f us after the supply's 90%% point" \
+    [expr {$settle * 1e6}]]
 puts "settle_us = [expr {$settle * 1e6}]"

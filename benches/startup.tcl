@@ -1,0 +1,96 @@
+#!/usr/bin/env tclsh
+# Whole-circuit start-up bench
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts pwl.tcl]
+source [file join $root scripts bench.tcl]
+
+bench::start startup
+
+# RST_N high throughout, or low through the ramp and released after it
+set mode [lindex $argv 0]
+if {$mode ni {high low}} {
+    bench::fail "give high or low, not '$mode'"
+}
+if {![info exists ::env(SIGNOFF_RAMP_US)] || ![string is double -strict $::env(SIGNOFF_RAMP_US)]} {
+    bench::fail "SIGNOFF_RAMP_US does not give the supply ramp"
+}
+set ramp [expr {$::env(SIGNOFF_RAMP_US) * 1e-6}]
+
+# Supply ramp in 1000 steps, then the clock from the 90% point for three
+# halves past the first make edge
+set ninety [expr {0.9 * $ramp}]
+set period 1e-6
+set edges [pwl::clock_edges $ninety $period 155]
+set stop [lindex $edges end]
+set supply {}
+pwl::ramp supply 0 $ramp 0 1 [expr {$ramp / 1000}]
+set clock {0 0}
+pwl::clock clock [lrange $edges 0 end-1] $period
+
+# The co-simulated flip-flops start at zero, with both switches of each
+# mirror open. Held low, RST_N pulses high for 8 ns first, because the
+# co-simulation resets only on a falling edge.
+if {$mode eq "high"} {
+    set reset "rreset vdd_pin rst_pin 100"
+} else {
+    set points {0 0}
+    pwl::edge points 2e-9 0 1
+    pwl::edge points 10e-9 1 0
+    pwl::edge points [expr {$ninety + 0.5e-6}] 0 1
+    set reset "[pwl::source vreset reset_source 0 $points]\nrreset reset_source rst_pin 100"
+}
+
+set deck [string map [list \
+    @header@ $::env(SIGNOFF_HEADER) @netlist@ $::env(SIGNOFF_NETLIST) \
+    @analog@ [file join $root spice exc_analog.spice] \
+    @sequencer@ [bench::cosim_sequencer [file join $root build seq exc_seq_powerup.vvp]] \
+    @supply@ [pwl::source vsupply supply 0 $supply] \
+    @reset@ $reset \
+    @clock@ [pwl::source vclock clock_source 0 $clock] \
+    @stop@ [format %.9g $stop]] {exciter start-up, whole circuit from a supply ramp
+
+.include @header@
+.include @netlist@
+.include @analog@
+
+* Supply ramp
+@supply@
+rsupply supply vdd_pin 1
+
+* RST_N and the 1 MHz clock from the supply's 90% point
+@reset@
+@clock@
+rclock clock_source clk_pin 100
+cpad_clk clk_pin 0 0.2p
+@sequencer@
+* Code 16
+rtrim0 trim0 0 100
+rtrim1 trim1 0 100
+rtrim2 trim2 0 100
+rtrim3 trim3 0 100
+rtrim4 trim4 vdd_pin 100
+
+* Sensor and pads
+rsensor exc com 10k
+csensor exc com 10p
+cpad_exc exc 0 1p
+cpad_com com 0 1p
+
+.save v(supply) v(exc) v(com) v(src_exc) v(snk_exc)
+
+.control
+set num_threads=1
+tran 50n @stop@ uic
+let sensor = v(exc) - v(com)
+wrdata startup.txt v(supply) sensor v(src_exc) v(snk_exc)
+echo "written = 1"
+.endc
+.end
+}]
+
+puts "startup: RST_N $mode, [expr {$ramp * 1e6}] us ramp"
+bench::simulate startup $deck written
+if {[catch {exec tclsh [file join $root scripts post_startup.tcl] 2>@1} output]} {
+    bench::fail $output
+}
+puts $output

@@ -89,9 +89,10 @@ run that ends in SIGNOFF PASS is signed off.
 | `make demo` | netlists the cells, synthesises the sequencer, runs the excite bench at tt and plots the sensor voltage in `doc/plots/excite_tt.png` |
 | `make check` | runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints the pending list |
 
-`make plots` draws the datasheet's plots from the last check, and `make
+`make plots` draws the datasheet's plots from the last check, `make
 reversal-compare` compares the co-simulated reversal bench with the
-transistor-level one and the two COM loads.
+transistor-level one and the two COM loads, and `make startup-reset` starts
+the IP with RST_N held low through the supply ramp.
 `.ci/run` installs the packages and calls `make check`.
 
 ## CPU time of each bench
