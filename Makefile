@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist seq demo plots test check clean schematics reversal-compare startup-reset
+.PHONY: all netlist seq demo plots test check clean schematics reversal-compare startup-reset crossings
 
 all: netlist seq
 
@@ -70,6 +70,10 @@ startup-reset: all
 	    signoff sim signoff/exciter.toml startup_reset --corner $$corner \
 	        --at ramp_us=$$ramp --out build/startup_reset/$$corner.$$ramp || status=1; \
 	done; done; exit $$status
+
+# Crossed corners, brown-out, the load at fast and the trim over the samples
+crossings: all
+	tclsh scripts/crossings.tcl
 
 # Draw the datasheet plots from the runs of the last sign-off
 RUNS ?= build/signoff/exciter/spec

@@ -6,10 +6,11 @@ source [file join $root scripts bench.tcl]
 
 bench::start startup
 
-# RST_N high throughout, or low through the ramp and released after it
+# RST_N high throughout, low through the ramp and released after it, or high
+# with a brown-out after start-up
 set mode [lindex $argv 0]
-if {$mode ni {high low}} {
-    bench::fail "give high or low, not '$mode'"
+if {$mode ni {high low brownout}} {
+    bench::fail "give high, low or brownout, not '$mode'"
 }
 if {![info exists ::env(SIGNOFF_RAMP_US)] || ![string is double -strict $::env(SIGNOFF_RAMP_US)]} {
     bench::fail "SIGNOFF_RAMP_US does not give the supply ramp"
@@ -17,20 +18,33 @@ if {![info exists ::env(SIGNOFF_RAMP_US)] || ![string is double -strict $::env(S
 set ramp [expr {$::env(SIGNOFF_RAMP_US) * 1e-6}]
 
 # Supply ramp in 1000 steps, then the clock from the 90% point for three
-# halves past the first make edge
+# halves past the supply's last rise
 set ninety [expr {0.9 * $ramp}]
 set period 1e-6
-set edges [pwl::clock_edges $ninety $period 155]
-set stop [lindex $edges end]
 set supply {}
 pwl::ramp supply 0 $ramp 0 1 [expr {$ramp / 1000}]
+set edge_count 155
+
+# Brown-out: 0.6 V for 10 us once the first start-up has settled
+if {$mode eq "brownout"} {
+    set dip_start [expr {$ramp + 100e-6}]
+    if {![info exists ::env(SIGNOFF_VDD)]} {
+        bench::fail "SIGNOFF_VDD is not set"
+    }
+    set low [expr {0.6 / $::env(SIGNOFF_VDD)}]
+    pwl::ramp supply $dip_start 1e-6 1 $low 1e-9
+    pwl::ramp supply [expr {$dip_start + 11e-6}] 1e-6 $low 1 1e-9
+    incr edge_count [expr {int(round(($dip_start + 12e-6 - $ninety) / $period))}]
+}
+set edges [pwl::clock_edges $ninety $period $edge_count]
+set stop [lindex $edges end]
 set clock {0 0}
 pwl::clock clock [lrange $edges 0 end-1] $period
 
 # The co-simulated flip-flops start at zero, with both switches of each
 # mirror open. Held low, RST_N pulses high for 8 ns first, because the
 # co-simulation resets only on a falling edge.
-if {$mode eq "high"} {
+if {$mode ne "low"} {
     set reset "rreset vdd_pin rst_pin 100"
 } else {
     set points {0 0}

@@ -357,6 +357,53 @@ Start-up bench on the whole circuit
    figures are 31.9, 55.8 and 82.2 us at tt, slow and fast. The 1 ms ramp
    was not run in that mode.
 
+Crossed corners and brown-out
+   ``make crossings`` runs each block's shortest bench at two corners that
+   the sign-off does not run, defined in the crossings configuration:
+   slow_cold (ss, 1.14 V, -20 C, with the kit's capacitor, resistor and
+   bipolar models at bcs) and fast_hot (ff, 1.14 V, 85 C, with them at
+   wcs), each the other way round from the sign-off's slow and fast.
+   It also runs a brown-out at slow and fast, the loadreg bench at fast and
+   the trim bench over the 30 mismatch samples at tt. Results from its run
+   of 2026-12-25 (schematic):
+
+   ==============================  ================  ================
+   Bench, figure                   slow_cold         fast_hot
+   ==============================  ================  ================
+   refcore, IR                     126.8 nA          89.0 nA
+   refcore, drift                  3.25%             4.60%
+   refloop, phase margin           161.5 deg         157.6 deg
+   bufloop at 50 pF, margin        57.1 deg          62.6 deg
+   interlock, source and sink      7.7 and 11.3 mV   3.3 and 5.0 mV
+   loadreg                         no figure         0.083%
+   startup, 1 us ramp              55.1 us           78.2 us
+   ==============================  ================  ================
+
+   The loadreg bench at slow_cold found no operating point: Newton, the
+   stepping methods and the transient operating point all stopped with
+   "timestep too small", which is the fault that the operating points
+   without the transient fallback must cure. At the fast corner loadreg
+   gives 0.097%. The bare-core drift at both crossed corners is the first
+   cut's, as at slow and fast.
+
+   The brown-out bench (``startup_brownout``) brings the supply down to
+   0.6 V over 1 us, 100 us after a 1 us ramp, holds it for 10 us and
+   raises it again over 1 us, with the clock running. The reference
+   collapses and starts again, and the sensor current is within 1% of its
+   settled value 54.7 us (slow) and 83.5 us (fast) after the supply passes
+   90% on its way back, about as long as from a cold start. The
+   co-simulated flip-flops keep their state through the dip, so the run
+   does not show what the kit's flip-flops do at 0.6 V.
+
+   Over the 30 mismatch samples at tt (``signoff sim signoff/exciter.toml
+   trim --samples 30``, one trim each at 27 C and 1.2 V), 12 parts come
+   within 4% over temperature. Six samples stop with "timestep too small"
+   at 70 us, in the start-up of the trim search, and count as failed. Of
+   the 24 that run, twelve miss because the untrimmed current lies outside
+   the trim's reach (up to 55% off), and the largest step over the samples
+   is 1.540%, over the 1.5% limit. Both follow from the first cut's
+   reference, whose current spreads with a sigma of about 31% over
+   mismatch, and are the case for its rebuild.
 Reversal from an operating point in park (open)
    The plan starts the reversal bench from its operating point in park. On
    the analog blocks with the phase lines held in park by kit buffers,

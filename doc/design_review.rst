@@ -8,7 +8,7 @@ first whole circuit and of the revised plan.
 
 Where the covering test is a row of the sign-off configuration, the row is
 named as it stands in the limits. Runs outside CI are make targets or
-recorded runs that come with the corner work. Until then they are not run.
+recorded runs, and the design notes keep their results.
 
 .. list-table::
    :header-rows: 1
@@ -55,9 +55,9 @@ recorded runs that come with the corner work. Until then they are not run.
        of its current, so it takes milliseconds or more to start.
      - major
      - Release on a copy of the reference current (about 40 nA).
-     - Row ``startup`` with 1 us and 1 ms ramps at every corner. A brown-out
-       run (supply to 0.6 V for 10 us) at slow and fast comes with the corner
-       work, outside CI.
+     - Row ``startup`` with 1 us and 1 ms ramps at every corner. The
+       brown-out run (supply to 0.6 V for 10 us) at slow and fast is part of
+       ``make crossings``: 54.7 and 83.5 us after the supply's return.
    * - 5
      - A trim group switched off at its cascode drain floats to a rail, so
        its switch holds 0.55 V and leaks at 85 C.
@@ -82,15 +82,17 @@ recorded runs that come with the corner work. Until then they are not run.
      - major
      - 72 units (56 fixed), binary groups of 1, 2 and 4, and three 8-unit
        segments from the top two bits, so no carry swaps more than 7 units.
-     - Row ``trim_step`` at every corner. The steps over the 30 mismatch
-       samples come with the corner work, outside CI.
+     - Row ``trim_step`` at every corner. Over the 30 mismatch samples
+       (``make crossings``) the largest step is 1.540%, over the limit, on
+       the first cut's reference, and six samples fail to simulate.
    * - 8
      - The accuracy sum used the drift limit instead of its budget and half
        of the polarity split at 0.4% a path, 4.17% in all.
      - major
      - Drift budget 2.0% and 0.3% sigma a path, 3.6% in all.
-     - Row ``accuracy`` at every corner. The accuracy over the mismatch
-       samples at tt comes with the corner work, outside CI.
+     - Row ``accuracy`` at every corner. Over the 30 mismatch samples at tt
+       (``make crossings``) 12 parts come within 4% after one trim, on the
+       first cut's reference.
    * - 9
      - At slow, 1.14 V and 50 kOhm the stack did not fit, and an NMOS
        divider in the substrate sets VMID near VDD/2.37.
@@ -105,8 +107,8 @@ recorded runs that come with the corner work. Until then they are not run.
      - major
      - Size the switches from both ends and budget the leakage at 10 and
        50 kOhm.
-     - Rows ``drift`` and ``accuracy`` at fast. A loadreg run at fast comes
-       with the corner work, outside CI.
+     - Rows ``drift`` and ``accuracy`` at fast. The loadreg run at fast
+       (``make crossings``) gives 0.097%.
    * - 11
      - p+ diffusions on the source output couple the supply into the sensor
        current through their n-wells, and the COM term was budgeted as an
@@ -162,8 +164,9 @@ recorded runs that come with the corner work. Until then they are not run.
      - A rising term whose share does not multiply a small device's error,
        and tens of um2 for M1, M2, M4 and the OTA inputs. Open, with the
        reference.
-     - A project row on the untrimmed IR over 30 samples, and the trim and
-       accuracy over the 30 samples as a make target. Not built yet.
+     - A project row on the untrimmed IR over 30 samples (not built yet),
+       and the trim and accuracy over the 30 samples in ``make crossings``,
+       where 12 of 30 parts come within 4% on the first cut's reference.
    * - 16
      - M4's share rises through the hv reverse short-channel difference
        between L = 0.6 and 10 um. The share for zero slope moves from 0.525

@@ -19,9 +19,9 @@ proc startup::mid_level {line} {
     return [expr {$high / 2}]
 }
 
-# Time from the supply's 90% point until the sensor voltage stays within the
-# band of its polarity's settled value, from a table of supply, sensor,
-# SRC_EXC and SNK_EXC
+# Time from the supply's last rise through 90% until the sensor voltage stays
+# within the band of its polarity's settled value, from a table of supply,
+# sensor, SRC_EXC and SNK_EXC
 proc startup::measure {table} {
     variable band
     variable mask
@@ -31,7 +31,13 @@ proc startup::measure {table} {
     set sensor [waveform::column $table 1]
     set source [waveform::column $table 2]
     set sink [waveform::column $table 3]
-    set start [waveform::first_crossing $supply [expr {0.9 * [lindex $supply end 1]}] 0]
+    set start {}
+    foreach crossing [waveform::crossings $supply [expr {0.9 * [lindex $supply end 1]}]] {
+        if {[lindex $crossing 1] > 0} {set start [lindex $crossing 0]}
+    }
+    if {$start eq ""} {
+        error "startup: the supply never rises through 90%"
+    }
     set end_time [lindex $sensor end 0]
     if {$end_time - $start < $least_run} {
         error [format "startup: the run ends %.4g us after the 90%% point" [expr {($end_time - $start) * 1e6}]]

@@ -79,6 +79,14 @@ check "fast envelope" {run_post [bench_table 2e-6 10e-3 9.85e-3 $stop 1.5e-6]} \
 # A kick that outlasts the 2 us mask at the last make edge
 check "kick past the mask" {run_post [bench_table 2e-6 10e-3 9.85e-3 $stop 3e-6]} 104 0.002
 
+# A brown-out after start-up: the figure runs from the supply's last rise
+set dipped [lmap row [bench_table 8e-6 10e-3 9.85e-3 $stop 1.5e-6] {
+    set after [expr {[lindex $row 0] - $t90}]
+    if {$after >= 20e-6 && $after < 30e-6} {lset row 1 [expr {0.5 * $vdd}]}
+    set row
+}]
+check "brown-out before settling" {run_post $dipped} [expr {8 * log(100) - 30}] 0.02
+
 # Short runs and missing or garbled inputs must fail
 check_error "run ends 80 us after the 90% point" \
     {run_post [bench_table 2e-6 10e-3 9.85e-3 [expr {$t90 + 80e-6}] 1.5e-6]} "*ends*"
