@@ -41,7 +41,7 @@ set search_deck [string map [list \
     @header@ $::env(SIGNOFF_HEADER) @netlist@ $::env(SIGNOFF_NETLIST) \
     @analog@ [file join $root spice exc_analog.spice] \
     @supply@ [string map {{{vdd}} 1.2 {*vdd} *1.2} [pwl::source vsupply supply 0 $supply]] \
-    @trim@ [join $trim_sources \n] \
+    @trim@ [join $trim_sources \n] @sensor@ [bench::sensor] \
     @phase@ [format %.6gu [expr {($search_start + $half) * 1e6}]] \
     @half@ [format %.6gu [expr {$half * 1e6}]] \
     @halfon@ [format %.6gu [expr {($half - 10e-9) * 1e6}]] \
@@ -66,10 +66,7 @@ vnegative negative 0 pulse(0 1.2 @phase@ 10n 10n @halfon@ @period@)
 Xdut vdd_pin 0 trim0 trim1 trim2 trim3 trim4 exc com positive negative negative positive exc_analog
 
 * Sensor and pads
-rsensor exc com 10k
-csensor exc com 10p
-cpad_exc exc 0 1p
-cpad_com com 0 1p
+@sensor@
 
 .save v(exc) v(com)
 
@@ -127,11 +124,6 @@ set clock {0 0}
 pwl::clock clock $edges $period
 set stop [expr {[edge 100] + 0.3e-6}]
 
-set trim_pins {}
-for {set bit 0} {$bit < 5} {incr bit} {
-    set rail [expr {($code >> $bit) & 1 ? "vdd_pin" : "0"}]
-    lappend trim_pins "rtrim$bit trim$bit $rail 100"
-}
 
 # Settled halves: the last 10 us before each make edge
 set guard 0.1e-6
@@ -156,7 +148,7 @@ set excite_deck [string map [list \
     @supply@ [pwl::source vsupply supply 0 $supply] \
     @reset@ [pwl::source vreset reset_source 0 $reset] \
     @clock@ [pwl::source vclock clock_source 0 $clock] \
-    @trim@ [join $trim_pins \n] \
+    @trim@ [bench::trim_pins $code] @sensor@ [bench::sensor] \
     @code@ $code \
     @stop@ [format %.9g $stop] \
     @measures@ [join $measures \n]] {exciter whole circuit, trimmed, from park through one excitation period
@@ -182,10 +174,7 @@ rclock clock_source clk_pin 100
 Xdut vdd_pin 0 clk_pin rst_pin trim0 trim1 trim2 trim3 trim4 exc com pol exc_top
 
 * Sensor and pads
-rsensor exc com 10k
-csensor exc com 10p
-cpad_exc exc 0 1p
-cpad_com com 0 1p
+@sensor@
 cpad_clk clk_pin 0 0.2p
 cpad_pol pol 0 1p
 

@@ -67,6 +67,7 @@ set deck [string map [list \
     @supply@ [pwl::source vsupply supply 0 $supply] \
     @reset@ [pwl::source vreset reset_source 0 $reset] \
     @clock@ [pwl::source vclock clock_source 0 $clock] \
+    @trim@ [bench::trim_pins 16] @sensor@ [bench::sensor] \
     @cload@ $cload_pf \
     @phases@ [join $phases] \
     @start@ [format %.9g $reset_time] \
@@ -91,17 +92,10 @@ rclock clock_source clk_pin 100
 cpad_clk clk_pin 0 0.2p
 @sequencer@
 * Code 16, since the reversal figures are ratios of the settled swing
-rtrim0 trim0 0 100
-rtrim1 trim1 0 100
-rtrim2 trim2 0 100
-rtrim3 trim3 0 100
-rtrim4 trim4 vdd_pin 100
+@trim@
 
 * Sensor, pads and the external load on COM
-rsensor exc com 10k
-csensor exc com 10p
-cpad_exc exc 0 1p
-cpad_com com 0 1p
+@sensor@
 cload com 0 @cload@p
 
 .save v(exc) v(com) @phases@

@@ -59,7 +59,7 @@ set deck [string map [list \
     @analog@ [file join $root spice exc_analog.spice] \
     @sequencer@ [bench::cosim_sequencer [file join $root build seq exc_seq_powerup.vvp]] \
     @supply@ [pwl::source vsupply supply 0 $supply] \
-    @reset@ $reset \
+    @reset@ $reset @trim@ [bench::trim_pins 16] @sensor@ [bench::sensor] \
     @clock@ [pwl::source vclock clock_source 0 $clock] \
     @stop@ [format %.9g $stop]] {exciter start-up, whole circuit from a supply ramp
 
@@ -78,17 +78,10 @@ rclock clock_source clk_pin 100
 cpad_clk clk_pin 0 0.2p
 @sequencer@
 * Code 16
-rtrim0 trim0 0 100
-rtrim1 trim1 0 100
-rtrim2 trim2 0 100
-rtrim3 trim3 0 100
-rtrim4 trim4 vdd_pin 100
+@trim@
 
 * Sensor and pads
-rsensor exc com 10k
-csensor exc com 10p
-cpad_exc exc 0 1p
-cpad_com com 0 1p
+@sensor@
 
 .save v(supply) v(exc) v(com) v(src_exc) v(snk_exc)
 

@@ -80,6 +80,15 @@ proc mos {type name w l drain gate source bulk words} {
   note $x $y $words
 }
 
+# Place a NOR of two inputs, nMOS in parallel and pMOS in series
+proc nor2 {suffix out first second middle notes} {
+  lassign $notes note_n note_i note_p note_q
+  mos lv_nmos MN$suffix 0.3u 0.13u $out $first VSS VSS $note_n
+  mos lv_nmos MI$suffix 0.3u 0.13u $out $second VSS VSS $note_i
+  mos lv_pmos MP$suffix 1.2u 0.13u $middle $first VDD VDD $note_p
+  mos lv_pmos MQ$suffix 1.2u 0.13u $out $second $middle VDD $note_q
+}
+
 proc cmim {name w l top bottom words} {
   lassign [slot] x y
   emit "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name model=cap_cmim w=$w l=$l m=1 spiceprefix=X}"
@@ -173,10 +182,10 @@ foreach {tag phase from to width dummy partner} $switches {
     mos lv_nmos MN1$tag 0.3u 0.13u ${phase}_B $phase VSS VSS "input inverter, light load on the flip-flop"
     mos lv_pmos MP1$tag 0.6u 0.13u ${phase}_B $phase VDD VDD "input inverter"
   } else {
-    mos lv_nmos MN1$tag 0.3u 0.13u ${phase}_B $phase VSS VSS "input NOR with the open EXC switch, so that the dump switch closes whenever the EXC switch is open"
-    mos lv_nmos MI1$tag 0.3u 0.13u ${phase}_B ${partner}_B VSS VSS "input NOR"
-    mos lv_pmos MP1$tag 1.2u 0.13u ${phase}_P $phase VDD VDD "input NOR, series pair twice as wide to keep the inverter's rise"
-    mos lv_pmos MQ1$tag 1.2u 0.13u ${phase}_B ${partner}_B ${phase}_P VDD "input NOR"
+    nor2 1$tag ${phase}_B $phase ${partner}_B ${phase}_P {
+      "input NOR with the open EXC switch, so that the dump switch closes whenever the EXC switch is open"
+      "input NOR" "input NOR, series pair twice as wide to keep the inverter's rise" "input NOR"
+    }
   }
   mos lv_nmos MN2$tag 0.3u 0.13u ${phase}_G ${phase}_B VSS VSS "gate driver, minimum length so that its input barely kicks the gate"
   mos lv_pmos MP2$tag 0.6u 0.13u ${phase}_G ${phase}_B VDD VDD "gate driver"
@@ -184,10 +193,10 @@ foreach {tag phase from to width dummy partner} $switches {
     mos lv_nmos MN3$tag 0.3u 0.13u ${phase}_D $phase VSS VSS "dummy driver, fed from the phase so that its edge meets the gate edge"
     mos lv_pmos MP3$tag 0.6u 0.13u ${phase}_D $phase VDD VDD "dummy driver"
   } else {
-    mos lv_nmos MN3$tag 0.3u 0.13u ${phase}_D $phase VSS VSS "dummy driver, the same NOR as the input so that it follows the gate"
-    mos lv_nmos MI3$tag 0.3u 0.13u ${phase}_D ${partner}_B VSS VSS "dummy driver"
-    mos lv_pmos MP3$tag 1.2u 0.13u ${phase}_Q $phase VDD VDD "dummy driver"
-    mos lv_pmos MQ3$tag 1.2u 0.13u ${phase}_D ${partner}_B ${phase}_Q VDD "dummy driver"
+    nor2 3$tag ${phase}_D $phase ${partner}_B ${phase}_Q {
+      "dummy driver, the same NOR as the input so that it follows the gate"
+      "dummy driver" "dummy driver" "dummy driver"
+    }
   }
   newrow
   mos lv_nmos MS$tag $width 0.5u $to ${phase}_G $from VSS "switch, $width/0.5 for 20 mV at slow and little charge"

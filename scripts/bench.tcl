@@ -92,3 +92,23 @@ cw_snk_dump snk_dump 0 10f
 Xdut vdd_pin 0 trim0 trim1 trim2 trim3 trim4 exc com src_exc src_dump snk_exc snk_dump exc_analog
 }]
 }
+
+# Trim pins tied to the rails through 100 Ohm for a code
+proc bench::trim_pins {code} {
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set rail [expr {($code >> $bit) & 1 ? "vdd_pin" : "0"}]
+        lappend lines "rtrim$bit trim$bit $rail 100"
+    }
+    return [join $lines \n]
+}
+
+# Sensor between EXC and COM with the pads
+proc bench::sensor {} {
+    return [join {
+        "rsensor exc com 10k"
+        "csensor exc com 10p"
+        "cpad_exc exc 0 1p"
+        "cpad_com com 0 1p"
+    } \n]
+}

@@ -61,32 +61,10 @@ proc bump {time centre height} {
     return [expr {$height * (1 - $distance / 0.2e-6)}]
 }
 
-# Write a table as wrdata does and run the post script on it
+# Run the post script on a table
 proc run_post {rows} {
     global post
-    set folder [file join [pwd] build test_reversal [clock clicks]]
-    file mkdir $folder
-    set handle [open [file join $folder reversal.txt] w]
-    foreach row $rows {
-        puts $handle [join [lmap value $row {
-            expr {[string is double -strict $value] ? [format %.12g $value] : $value}
-        }] " "]
-    }
-    close $handle
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh $post 2>@1} output]
-    file delete -force $folder
-    if {$status} {
-        error "post failed: $output"
-    }
-    set figures [dict create]
-    foreach name {excursion_mv settle_us} {
-        if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
-            error "post printed no $name: $output"
-        }
-        dict set figures $name $value
-    }
-    return $figures
+    return [post_figures $post reversal.txt $rows {excursion_mv settle_us}]
 }
 
 puts "reversal tests"

@@ -41,28 +41,10 @@ proc bench_table {tau positive negative stop kick_length} {
     return $rows
 }
 
-# Write a table as wrdata does and run the post script on it
+# Run the post script on a table
 proc run_post {rows} {
     global post
-    set folder [file join [pwd] build test_startup [clock clicks]]
-    file mkdir $folder
-    set handle [open [file join $folder startup.txt] w]
-    foreach row $rows {
-        puts $handle [join [lmap value $row {
-            expr {[string is double -strict $value] ? [format %.12g $value] : $value}
-        }] " "]
-    }
-    close $handle
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh $post 2>@1} output]
-    file delete -force $folder
-    if {$status} {
-        error "post failed: $output"
-    }
-    if {![regexp -line {^settle_us = (\S+)$} $output -> value]} {
-        error "post printed no settle_us: $output"
-    }
-    return $value
+    return [dict get [post_figures $post startup.txt $rows settle_us] settle_us]
 }
 
 puts "startup tests"

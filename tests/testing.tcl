@@ -47,3 +47,30 @@ proc finish {title} {
     puts "$title: [expr {$count - $failures}] of $count passed"
     exit [expr {$failures > 0}]
 }
+
+# Write rows as wrdata does, run a post script on them and return its figures
+proc post_figures {script file rows names} {
+    set folder [file join [pwd] build test_post [clock clicks]]
+    file mkdir $folder
+    set handle [open [file join $folder $file] w]
+    foreach row $rows {
+        puts $handle [join [lmap value $row {
+            expr {[string is double -strict $value] ? [format %.12g $value] : $value}
+        }] " "]
+    }
+    close $handle
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh $script 2>@1} output]
+    file delete -force $folder
+    if {$status} {
+        error "post failed: $output"
+    }
+    set figures [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+            error "post printed no $name: $output"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
