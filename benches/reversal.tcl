@@ -112,8 +112,5 @@ echo "written = 1"
 
 puts "reversal: $mode sequencer, $cload_pf pF on COM"
 bench::simulate reversal $deck written
-if {[catch {exec tclsh [file join $root scripts post_reversal.tcl] 2>@1} output]} {
-    bench::fail $output
-}
-puts $output
+bench::post [file join $root scripts post_reversal.tcl]
 puts "cload_pf = $cload_pf"

@@ -97,7 +97,4 @@ echo "written = 1"
 
 puts "startup: RST_N $mode, [expr {$ramp * 1e6}] us ramp"
 bench::simulate startup $deck written
-if {[catch {exec tclsh [file join $root scripts post_startup.tcl] 2>@1} output]} {
-    bench::fail $output
-}
-puts $output
+bench::post [file join $root scripts post_startup.tcl]

@@ -112,3 +112,11 @@ proc bench::sensor {} {
         "cpad_com com 0 1p"
     } \n]
 }
+
+# Run a post script on the run folder and pass on its figures
+proc bench::post {script} {
+    if {[catch {exec tclsh $script 2>@1} output]} {
+        fail $output
+    }
+    puts $output
+}
