@@ -124,6 +124,40 @@ the released core did not hold itself on. The whole analog chain ran with
 it (``signoff sim signoff/exciter.toml trim --corner tt``): code 8,
 accuracy 4.13% and drift 4.04%.
 
+Mirror bias, wide-swing cascodes (not adopted)
+----------------------------------------------
+
+A wide-swing cascode bias was tried for both mirrors: VCP and VCN from
+diode stacks of the cascode's own device at 32 and 36 times its density, so
+that each unit's drain sits at its VDSsat plus about 50 mV, the source's
+input closed through its cascode, and the sink's input (whose VGS falls to
+0.12 V at fast and 85 C, below the drain that the units need) closed through
+an hv NMOS level shift from its cascode drain to VGN. Five tries were run,
+all on the schematic with ``signoff sim`` of the trim, loadreg, ripple and
+match benches.
+
+=====================================  ====================  ====================
+Figure                                 First cut             Last try
+=====================================  ====================  ====================
+Source ratio at code 16, tt/slow/fast  8.951/8.983/8.873     8.950/8.971/8.851
+Sink ratio at code 16, tt/slow/fast    8.927/8.970/8.812     8.923/8.960/8.795
+Unit drains at fast, 85 C, src/snk     0.185/0.114 V         0.169/0.188 V
+Polarity split, -20 to 85 C, fast      -0.60 to +0.61%       +0.34 to +0.64%
+Accuracy tt/slow/fast                  1.75/3.53/9.57%       1.81/3.60/9.92%
+Load regulation, slow                  0.014%                no figure
+Match, first two samples               0.137/0.219%          0.963/0.296%
+=====================================  ====================  ====================
+
+The drains became equal and the split steady over temperature, but the
+try was not adopted: the loadreg bench found no operating point for the
+negative polarity (every method, the transient one included, stopped with
+"timestep too small"), and the first mismatch sample moved from 0.14% to
+0.96%. The chain's ratio at fast stays 1.1% (source) and 1.4% (sink) below
+tt in both, against a budget of 1%. Its cause is not the drains but the
+gate leakage of the thin-oxide unit arrays, which draws about 0.6% of IR at
+tt and 1.5% at fast from the input's feed, so the next step is less gate
+area on VGP and VGN or a feed that supplies that current.
+
 Operating points of the analog blocks
 -------------------------------------
 
