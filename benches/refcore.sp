@@ -10,8 +10,13 @@ XLOAD LOAD LOAD VSS VSS sg13_lv_nmos w=1u l=10u ng=1 m=1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vmeter) v(vx) v(vy) v(vg) v(xcore.vs) v(xstart.n)
-save @n.xcore.xm3_1.nsg13_lv_nmos[ids] @n.xcore.xm4.nsg13_hv_nmos[ids]
+save i(vmeter) v(vx) v(vy) v(vg) v(xcore.vs) v(xcore.vh) v(xstart.n)
+save @n.xcore.xm3_1.nsg13_lv_nmos[ids] @n.xcore.xm4_1.nsg13_lv_nmos[ids]
+save @n.xcore.xmp1_1.nsg13_lv_pmos[ids] @n.xcore.xmp1_2.nsg13_lv_pmos[ids]
+save @n.xcore.xmp4_1.nsg13_lv_pmos[ids] @n.xcore.xmp4_2.nsg13_lv_pmos[ids]
+save @n.xcore.xmp4_3.nsg13_lv_pmos[ids] @n.xcore.xmp4_4.nsg13_lv_pmos[ids]
+save @n.xcore.xm1_1.nsg13_hv_nmos[ids] @n.xcore.xm1_2.nsg13_hv_nmos[ids]
+save @n.xcore.xm1_3.nsg13_hv_nmos[ids] @n.xcore.xm1_4.nsg13_hv_nmos[ids]
 
 * Sweep from hot to cold in 1 K steps. Each point starts from the last one, and the hot end finds
 * the operating point without nodesets, which throw Newton into the zero-current state here.
@@ -19,17 +24,29 @@ echo "sweeping 85 C down to -20 C"
 dc temp 85 -20 -1
 let ir = i(vmeter)
 let itd = @n.xcore.xm3_1.nsg13_lv_nmos[ids]
-let iptat = @n.xcore.xm4.nsg13_hv_nmos[ids]
+let vs = v(xcore.vs)
+let conductance = itd/vs
+
+* Currents into VX and VH other than the channels that they feed
+let feed_vx = abs(@n.xcore.xmp1_1.nsg13_lv_pmos[ids] + @n.xcore.xmp1_2.nsg13_lv_pmos[ids])
+let drain_vx = @n.xcore.xm1_1.nsg13_hv_nmos[ids] + @n.xcore.xm1_2.nsg13_hv_nmos[ids]
+let drain_vx = drain_vx + @n.xcore.xm1_3.nsg13_hv_nmos[ids] + @n.xcore.xm1_4.nsg13_hv_nmos[ids]
+let feed_vh = abs(@n.xcore.xmp4_1.nsg13_lv_pmos[ids] + @n.xcore.xmp4_2.nsg13_lv_pmos[ids])
+let feed_vh = feed_vh + abs(@n.xcore.xmp4_3.nsg13_lv_pmos[ids] + @n.xcore.xmp4_4.nsg13_lv_pmos[ids])
+let leak_vx = feed_vx - drain_vx
+let leak_vh = feed_vh - @n.xcore.xm4_1.nsg13_lv_nmos[ids]
 
 * print the listed temperatures, index is 85 minus temperature
 foreach t -20 0 27 50 85
   let j = 85 - $t
   let irna = ir[j]*1e9
   let tdna = itd[j]*1e9
-  let ptatna = iptat[j]*1e9
   let vxj = v(vx)[j]
-  let vsj = v(xcore.vs)[j]
-  echo "temp $t C: IR $&irna nA, I_TD $&tdna nA, I_PTAT $&ptatna nA, VX $&vxj V, VS $&vsj V"
+  let vhj = v(xcore.vh)[j]
+  let vsj = vs[j]
+  let leakvx = leak_vx[j]*1e12
+  let leakvh = leak_vh[j]*1e12
+  echo "temp $t C: IR $&irna nA, I_TD $&tdna nA, VX $&vxj V, VH $&vhj V, VS $&vsj V, into VX $&leakvx pA, into VH $&leakvh pA"
 end
 
 * report IR, drift and term slopes at 27 C
@@ -39,12 +56,15 @@ let drift_pct = vecmax(abs(change))
 let drift_cold_pct = change[105]
 let drift_hot_pct = change[0]
 let ir_slope_pct_per_k = 100*(ir[57] - ir[59])/(2*ir[58])
-let td_slope_pct_per_k = 100*(itd[57] - itd[59])/(2*itd[58])
-let ptat_slope_pct_per_k = 100*(iptat[57] - iptat[59])/(2*iptat[58])
-let ptat_share = iptat[58]/(itd[58] + iptat[58])
+let td_slope_pct_per_k = 100*(conductance[57] - conductance[59])/(2*conductance[58])
+let ptat_slope_pct_per_k = 100*(vs[57] - vs[59])/(2*vs[58])
 let ptat_share_for_zero_slope = td_slope_pct_per_k/(td_slope_pct_per_k - ptat_slope_pct_per_k)
+let gate_mv_per_k = 1000*(v(xcore.vh)[57] - v(xcore.vh)[59])/2
+let vx_leak_pct = 100*abs(leak_vx[0])/ir[0]
+let vh_leak_pct = 100*abs(leak_vh[0])/ir[0]
 let start_node_min_v = vecmin(v(xstart.n))
 let loop_error_mv = 1000*vecmax(abs(v(vy) - v(vx)))
+let vh_v = v(xcore.vh)[58]
 echo "ir_na = $&ir_na"
 echo "drift_pct = $&drift_pct"
 echo "drift_cold_pct = $&drift_cold_pct"
@@ -52,8 +72,11 @@ echo "drift_hot_pct = $&drift_hot_pct"
 echo "ir_slope_pct_per_k = $&ir_slope_pct_per_k"
 echo "td_slope_pct_per_k = $&td_slope_pct_per_k"
 echo "ptat_slope_pct_per_k = $&ptat_slope_pct_per_k"
-echo "ptat_share = $&ptat_share"
 echo "ptat_share_for_zero_slope = $&ptat_share_for_zero_slope"
+echo "gate_mv_per_k = $&gate_mv_per_k"
+echo "vh_v = $&vh_v"
+echo "vx_leak_pct = $&vx_leak_pct"
+echo "vh_leak_pct = $&vh_leak_pct"
 echo "start_node_min_v = $&start_node_min_v"
 echo "loop_error_mv = $&loop_error_mv"
 .endc

@@ -71,6 +71,89 @@ that is not a committed bench), the untrimmed current moved +24.5% (hv slow,
 lv fast) and -34% (hv fast, lv slow) from tt, outside the trim span of about
 -22% and +21%. See the design review, row 12.
 
+Reference core, second cut
+--------------------------
+
+The second cut keeps M1 (hv diode on VX), M2 (K = 8 times M1, gate VX, drain
+VY), the lv triode device M3, the tail-less OTA and the pMOS mirrors, and
+takes M3's gate from a diode of its own segments (M4) in place of a level
+shift from VX. M4 carries twice the core current from MP4, so M3's overdrive
+is M4's overdrive less VS/2. The lv threshold then cancels between M3 and M4,
+and the hv threshold sets only VX, so the crossed sections move the current
+by a few percent. M4's overdrive rises with temperature (it goes with the
+inverse square root of the mobility), which stands in for a separate rising
+term, so no share of the current rests on a mirror of M1.
+
+Every hv device that sets a ratio is a 10/4 unit (M1 4 units, M2 32, the OTA
+inputs one each), and M3 and M4 are 0.15/1 segments in series (16 and 48).
+The start-up keeps its arming chain and injector and drops the sense device
+on VX, so it lets go when a copy of the core current passes the arming sink.
+``cells/ref_cells.tcl`` writes the three schematics.
+
+Tries, in order (bare core, ``benches/refcore.sp``; the crossed sections from
+``benches/refcross.tcl``):
+
+1. The level shift as the plan proposed, M3's gate at VX plus a PTAT
+   voltage. Probe decks in ngspice with the shift as an ideal source (not
+   the cell) and M1 at 4 x 10/2: a shift of 0.28, 0.45 and 0.6 V gave a
+   slope of -0.21, -0.13 and -0.10 %/K, and the crossed sections 0.743 and
+   1.240 of tt at 0.28 V, 0.822 and 1.157 at 0.45 V. An hv rising device of
+   M1's length that shares M1's gate and source is a fixed fraction of M1's
+   current, so it cannot rise. Not built.
+2. Gate reference M4, 48 segments, M3 16 segments (kept). Figures below.
+3. M4 32 segments, M3 12: VH falls by 70 mV and the gate current at fast
+   and 85 C to 1.70%, but the slope rises to +0.053 %/K, the drift to 4.7%
+   (tt), 5.2% (slow) and 4.2% (fast), and IR to 154 nA. Rejected.
+4. M3 17 segments with M4 at 48, to bring IR to 116 nA: 112.6 nA, but the
+   drift rose to 4.5% (tt), 5.0% (slow) and 3.8% (fast). Rejected.
+5. Miller capacitor of 0.73 pF for the larger OTA inputs: the phase margin
+   at fast fell from 41.9 to 2.7 deg. Back to 0.38 pF.
+
+Measured with the kept sizes (schematic, ``signoff sim
+signoff/exciter.toml refcore --corner tt``, ``slow`` and ``fast``, and
+``refcross --corner tt``):
+
+=============================  ========  ========  ========  ==========
+Figure                         tt        slow      fast      budget
+=============================  ========  ========  ========  ==========
+IR at 27 C (nA)                126.5     120.7     129.2     116
+Drift, -20 to 85 C (%)         3.93      3.85      3.24      1.5
+IR slope at 27 C (%/K)         +0.038    +0.009    +0.023
+Slope of IR/VS (%/K)           -0.282    -0.309    -0.285
+Slope of VS (%/K)              +0.322    +0.322    +0.322
+VH at 27 C (V)                 0.936     1.012     0.850
+Into VH at 85 C (% of IR)      1.89      0.62      4.34      0.3 (fast)
+Into VX at 85 C (% of IR)      0.012     0.011     0.016     0.3 (fast)
+=============================  ========  ========  ========  ==========
+
+With the sections crossed at 27 C and 1.2 V the current is 1.028 (hv slow,
+lv fast) and 0.958 (hv fast, lv slow) of tt, against 1.245 and 0.66 for the
+first cut. Over 30 mismatch samples at tt (``refcore --samples 30``) sigma
+over mean is 2.96% (116.3 to 132.2 nA), against 31% for the first cut, and
+every sample starts in the sweep. The same 30 samples at slow give 2.72%,
+and there a few samples fall to zero current at the hot end of the sweep
+with VH at 1.01 V, within 0.13 V of the 1.14 V supply.
+
+The drift is the curvature of the product of M3's conductance and VS: the
+slope at 27 C is near zero, while the current falls 3 to 4% at -20 C. The
+gate current into VH is the tunnelling of M3 and M4 at 0.85 to 1.0 V, and
+the zero-slope weighting needs M4 in strong inversion, which sets VH. The
+spread over mismatch comes mostly from the 0.15 um wide segments (4 nm of
+width error per instance) and from M1 against M2.
+
+Open with this cut:
+
+- Drift, gate current into VH and the spread over mismatch miss their
+  budget, with the figures above.
+- ``refloop`` finds its operating point at tt and slow only through the
+  transient fallback, which leaves the loop in a state where the gain never
+  crosses 0 dB, so no margin is printed there. At fast the margin is
+  41.9 deg (schematic, ``signoff sim signoff/exciter.toml refloop --corner
+  fast``).
+- The bare-core start-up transient over the corners, the crossed sections
+  and the mismatch samples was not run.
+- IR is 126.5 nA at tt against the 116 nA aimed for.
+
 Operating points of the analog blocks
 -------------------------------------
 
