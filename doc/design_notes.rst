@@ -150,8 +150,16 @@ Open with this cut:
   crosses 0 dB, so no margin is printed there. At fast the margin is
   41.9 deg (schematic, ``signoff sim signoff/exciter.toml refloop --corner
   fast``).
-- The bare-core start-up transient over the corners, the crossed sections
-  and the mismatch samples was not run.
+- Start-up fails. A bare-core transient at tt from a 1 us supply ramp with a
+  point every 1 ns and a 1 ns step limit (scratch deck of the three cells,
+  not a committed bench) passes 60 nA at 0.68 us and then falls back to
+  9 pA by 20 us, so the released core does not hold itself on. The DC sweep
+  of the refcore bench still finds the operating state. The slow, fast,
+  crossed and mismatch cases were not run.
+- The whole analog chain runs with this core (schematic, ``signoff sim
+  signoff/exciter.toml trim --corner tt``): the search picks code 8, the
+  span is -22.2% and +20.8% with a largest step of 1.41%, and accuracy and
+  drift are 4.13% and 4.04%, over their limits of 4% and 2.5%.
 - IR is 126.5 nA at tt against the 116 nA aimed for.
 
 Operating points of the analog blocks
