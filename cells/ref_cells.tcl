@@ -129,7 +129,7 @@ proc finish {file} {
 # Sizes shared by the cells
 set punit {2u 8u}
 set hvunit {10u 4u}
-set segment {0.15u 1u}
+set segment {0.5u 1u}
 
 # Write the reference core
 start "Reference core"
@@ -139,21 +139,21 @@ port ipin VG
 port iopin VX
 port iopin VY
 port opin IR
-units lv_pmos MP1 2 {*}$punit VX VG VDD VDD "pMOS mirror, 2 units of 2/8, low gm/ID for the copy to IR"
+units lv_pmos MP1 10 {*}$punit VX VG VDD VDD "pMOS mirror, 10 units of 2/8 (larger units slow VG until the loop rings): the core runs at about 1.2 uA, so the gate current of M3 and M4 is a small part of it"
 newrow
-units lv_pmos MP2 2 {*}$punit VY VG VDD VDD "feeds M2"
+units lv_pmos MP2 10 {*}$punit VY VG VDD VDD "feeds M2"
 newrow
-units lv_pmos MP3 2 {*}$punit IR VG VDD VDD "output copy of the core current"
+units lv_pmos MP3 1 {*}$punit IR VG VDD VDD "output copy, one unit of ten, so IR stays near 116 nA"
 newrow
-units lv_pmos MP4 4 {*}$punit VH VG VDD VDD "feeds the gate reference M4 with twice the core current"
+units lv_pmos MP4 20 {*}$punit VH VG VDD VDD "feeds the gate reference M4 with twice the core current"
 newrow
-units hv_nmos M1 4 {*}$hvunit VX VX VSS VSS "diode, 4 units of 10/4, 160 um2 keeps the M1 to M2 offset near 0.5 mV"
+units hv_nmos M1 8 {*}$hvunit VX VX VSS VSS "diode, 8 units of 10/4, weak inversion at 1.2 uA"
 newrow
-units hv_nmos M2 32 {*}$hvunit VY VX VS VSS "K = 8, 32 units of M1's unit, same length"
+units hv_nmos M2 128 {*}$hvunit VY VX VS VSS "K = 16, 128 units of M1's unit: VS of 78 mV halves the weight of the M1 to M2 offset"
 newrow
-stack lv_nmos M3 16 {*}$segment VS VH VSS VSS "triode, 16 segments of 0.15/1 in series: small gate area, width error averaged"
+stack lv_nmos M3 6 {*}$segment VS VH VSS VSS "triode, 6 segments of 0.5/1: the wider segment cuts the width error, and VH near 0.8 V keeps tunnelling low"
 newrow
-stack lv_nmos M4 48 {*}$segment VH VH VSS VSS "gate reference, diode of the same segments as M3, so its threshold cancels M3's"
+stack lv_nmos M4 10 {*}$segment VH VH VSS VSS "gate reference, diode of M3's segments; 10 against 6 balances the current at -20 and 85 C"
 newrow
 wireload CW1 5f VX "wire load"
 wireload CW2 5f VY "wire load"
@@ -189,7 +189,7 @@ port iopin VDD
 port iopin VSS
 port ipin VG
 port iopin VX
-stack lv_pmos MS1 2 1u 8u VDD VG N VDD "copy of the core current, 2 x 1/8 gives 1/8 of MP1"
+stack lv_pmos MS1 2 1u 8u VDD VG N VDD "copy of the core current, 2 x 1/8 gives 1/40 of MP1"
 newrow
 stack hv_pmos MR 24 0.3u 10u VDD P P VDD "arming chain, 24 x 0.3/10 in strong inversion for a few nA from the supply alone"
 newrow
@@ -197,5 +197,6 @@ mos lv_nmos MD 1u 10u P P VSS VSS "arming diode"
 stack lv_nmos MK 5 1u 10u N P VSS VSS "arming sink, holds N low until the copy passes it"
 newrow
 mos hv_pmos MI 1u 2u VX N VDD VDD "injector into VX, off once the copy of the core current passes the arming sink"
+mos lv_pmos MG 1u 2u VSS N VG VDD "pulls VG down while armed: with VG high M3's gate falls, M2 cannot pull VY down, and the injector alone cannot restart the core"
 wireload CW1 5f N "wire load"
 finish [file join $folder exc_startup.sch]
