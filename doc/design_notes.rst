@@ -162,6 +162,133 @@ Open with this cut:
   drift are 4.13% and 4.04%, over their limits of 4% and 2.5%.
 - IR is 126.5 nA at tt against the 116 nA aimed for.
 
+Reference core, third cut
+-------------------------
+
+The third cut keeps the second cut's topology and runs the core at about
+1.2 uA, ten times its output. MP3 is one unit against ten in MP1 and MP2,
+so IR stays near 116 nA and the mirrors downstream are unchanged. The start-up
+gains a pull-down on VG. ``cells/ref_cells.tcl`` writes the three schematics.
+
+=======  ==============================  ====================================
+Device   Third cut                       Second cut
+=======  ==============================  ====================================
+MP1-MP4  10, 10, 1 and 20 units of 2/8   2, 2, 2 and 4 units of 2/8
+M1       8 units of 10/4                 4 units of 10/4
+M2       128 units (K = 16)              32 units (K = 8)
+M3       6 segments of 0.5/1             16 segments of 0.15/1
+M4       10 segments of 0.5/1            48 segments of 0.15/1
+MG       lv pMOS 1/2 from VG to VSS      none
+=======  ==============================  ====================================
+
+Why the second cut fell back
+   A scratch transient of the second cut (the three cells, 1 us ramp, 1 ns
+   step limit) shows the core overshooting to 385 nA at the end of the ramp,
+   while VX lags on the gate capacitance of M2. VY then rises above VX, the
+   OTA drives VG to VDD, MP4 turns off and VH falls to about 0.15 V. With
+   M3 off, M2 cannot pull VY down, so VY stays at about 0.75 V above VX and
+   the OTA holds VG high. The injector lifts VX to 0.6 V but never above VY,
+   so the core stays at 9 pA. This is a second stable state of the M4 and M3
+   loop, and the arming sink plays no part in it. MG pulls VG down whenever
+   the start-up is armed, so MP4 lifts VH, M3 conducts and VY can fall. With
+   MG alone added to the second cut, the same transient restarts after the
+   start-up re-arms and holds 126.3 nA at 60 us. A weaker pull-down (0.15/20)
+   loses against the OTA's mirror and leaves the core off.
+
+Drift
+   The current falls at both ends of the range, so the weighting is set for
+   equal IR at -20 and 85 C. Three things set the curvature. The mobility's
+   temperature law is not a single power (I/VS^2 falls as T^-1.78 at the cold
+   end and T^-2.0 at the hot end). M1 and M2 in moderate inversion make VS
+   slightly less than PTAT, which moves the balance with the core current.
+   At the slow corner with VH above 1.0 V, MP4 runs out of headroom at 85 C:
+   one scratch case gave -5.4% at 1.14 V and -1.1% at 1.26 V. K = 16 moves
+   the balance to VH of 0.80 V (0.85 V at slow), which leaves MP4 0.24 V.
+   The gate current grows with temperature but takes less than 0.05% of IR
+   at the hot end, so it does not set the curvature.
+
+Tries, in order (scratch decks of the same cells, ``refcore`` sweep):
+
+1. MG on the second cut: starts and holds, as above. Kept.
+2. Core at about 0.5 to 1 uA with K = 8, 16 M1 units, 0.5/1 segments: the
+   balance needs VH of 0.94 to 0.97 V. Drift at tt 1.47 to 1.67%, but 4.2 to
+   6.3% at slow from the MP4 headroom. Rejected.
+3. K = 16, M3 6 and M4 10 segments of 0.5/1, pMOS units of 4/8: drift 1.42%
+   (tt), 1.58% (slow), 1.48% (fast), sigma of IR 2.08% over 30 samples.
+4. The same with segments of 0.7/1 (M3 8, M4 12 to 14) and pMOS units of
+   4/16: sigma 1.69%, but the balance falls between two whole segment
+   counts, and drift is 1.7 to 2.2%. A 30-sample split shows the lv devices
+   give 1.44% (of which M3 and M4 about 1.2%) and the hv devices 0.70%.
+5. Try 3 with pMOS units of 4/16: sigma 1.82%, drift as try 3. The bare-core
+   transient then rings between 78 and 188 nA, because the 41 pMOS gates put
+   about 20 pF on VG. Rejected.
+6. Try 3 with pMOS units of 2/8 (kept). The transient settles at 119.7 nA.
+
+Measured with the kept sizes (schematic, ``signoff sim
+signoff/exciter.toml refcore`` at each corner into
+``/tmp/ref3_runs/core3b_CORNER``, ``refcross`` into
+``/tmp/ref3_runs/cross3b_tt``, ``refloop`` into ``/tmp/ref3_runs/loop3b_CORNER``):
+
+=================================  ========  ========  ========  ==========
+Figure                             tt        slow      fast      budget
+=================================  ========  ========  ========  ==========
+IR at 27 C (nA)                    119.7     116.1     122.5     116
+Core current at 27 C (nA)          1193      1156      1221
+Drift, -20 to 85 C (%)             1.44      1.55      1.49      1.5
+IR at -20 C, from 27 C (%)         -1.35     -1.55     -1.19
+IR at 85 C, from 27 C (%)          -1.44     -1.41     -1.49
+VH at 27 C (V)                     0.799     0.854     0.744
+Into VH at 85 C (% of core)        0.045     0.016     0.120     0.3 (fast)
+Into VX at 85 C (% of core)        0.004     0.004     0.004     0.3 (fast)
+Operating point of ``refloop``     gmin      fallback  gmin
+Phase margin (deg)                 (1)       (1)       44.2      45
+=================================  ========  ========  ========  ==========
+
+(1) The measure of the phase crossing finds nothing, which voids the run.
+At tt the loop gain crosses 0 dB at 247 kHz with the phase 132 deg from its
+DC value. At slow the transient fallback leaves a state with 43 dB of DC
+gain, against about 100 dB at tt.
+
+The gate current is given as a part of the core current (the current in
+MP1), because the error that it makes in IR is relative to the current that
+feeds VH. As a part of IR it is ten times larger.
+
+With the sections crossed at 27 C and 1.2 V the current is 1.039 (hv slow,
+lv fast) and 0.957 (hv fast, lv slow) of tt. Over 30 mismatch samples at tt
+sigma over mean is 2.21% (116.3 to 126.7 nA), and every sample keeps its
+operating point over the sweep.
+
+The start-up bench (``benches/refstart.sp``: the three cells, the 1 Ohm
+supply, the 1 us ramp with a point every 1 ns, a 1 ns step limit for all of
+its 60 us) gives, on the schematic (``signoff sim signoff/exciter.toml
+refstart --samples 0`` into ``/tmp/ref3_runs/start3b_CORNER``):
+
+======  ===========  ==============  ==============================
+Corner  IR (nA)      Within 1% (us)  Course
+======  ===========  ==============  ==============================
+tt      119.71       23.4            falls back once, restarts, holds
+slow    69.1 (open)  not settled     falls back and is still restarting at 60 us
+fast    120.68       18.2            falls back once, restarts, holds
+======  ===========  ==============  ==============================
+
+At tt and fast the final IR equals the sweep's value at the corner's
+temperature. At every corner the core overshoots at the end of the ramp,
+falls to its zero state, and restarts when the arming sink has pulled N low
+again, which takes 10 to 20 us. At slow the re-arming is slower and the
+core does not hold within the run. The 30 mismatch samples were not run.
+
+Open with this cut:
+
+- The spread over mismatch misses its budget. M3 and M4 set most of it, and
+  more gate area for them costs gate current in proportion.
+- Drift misses at slow by 0.05%; the curvature alone is about 1.4%.
+- Start-up fails at slow, and every corner falls back once before it
+  holds. Faster re-arming (a stronger arming sink against a larger copy) or
+  a slower pull on VG during the ramp are the next things to try.
+- ``refloop`` needs the transient fallback at slow and prints no margin at tt
+  and slow, and the fast margin is 44.2 deg. The bench still breaks the loop
+  at VG with both capacitors on the driving side (design review, finding 19).
+
 Operating points of the analog blocks
 -------------------------------------
 
