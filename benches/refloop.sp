@@ -1,54 +1,87 @@
-Reference OTA loop margin
+Reference loop gain at the OTA output
 vsupply SUPPLY 0 {vdd}
 rsupply SUPPLY VDD 1
 vground VSS 0 0
-Xcore VDD VSS VGLOAD VX VY IR exc_refcore
-Xota VDD VSS VX VY VGDRIVE exc_refota
-Xstart VDD VSS VGLOAD VX exc_startup
+Xcore VDD VSS VG VX VY IR exc_refcore
+Xota VDD VSS VXOTA VY VGOTA exc_refota
+Xstart VDD VSS VG VX exc_startup
 vmeter IR LOAD 0
 XLOAD LOAD LOAD VSS VSS sg13_lv_nmos w=1u l=10u ng=1 m=1
 
-* break the loop at VG
-vprobe VGLOAD VGDRIVE dc 0 ac 1
-iprobe VSS VGLOAD dc 0 ac 0
+* Break the loop between the OTA's output and VG. The compensation sits in the core, so every
+* loop, the Miller capacitor's local loop included, passes through this one wire.
+vprobe VG VGOTA dc 0 ac 1
+iprobe VSS VG dc 0 ac 0
+
+* Offset the OTA's input on VX by a 1 mV step for the closed-loop check
+vstep VXOTA VX dc 0 pulse(0 1m 2u 1n 1n 1 2)
+
+* Set the start-up released and M3 conducting, so that gmin stepping reaches the operating
+* state. Nodesets on VG, VX and VY as well send it into the zero state at the slow corner.
+.nodeset v(xstart.n)={vdd} v(xcore.vh)=0.8 v(xcore.vs)=0.07
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+save all
 
-* inject a voltage
+* Inject a voltage
 echo "voltage injection"
 ac dec 40 1m 100meg
-let tv = -v(vgdrive)/v(vgload)
+let tv = -v(vgota)/v(vg)
 
-* inject a current
+* Inject a current. i(vprobe) flows from VG into the OTA, and the rest of the unit current into
+* the core, so their ratio is taken without a minus sign.
 echo "current injection"
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 1m 100meg
-let ti = -i(vprobe)/(1 - i(vprobe))
+let ti = i(vprobe)/(1 - i(vprobe))
 
-* combine both into the loop gain
+* Combine both into the loop gain
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_db = db(loop)
-let loop_deg = 180*cph(loop)/pi
+let lag = 180*(cph(loop) - cph(loop)[0])/pi
 let dc_gain_db = loop_db[0]
-let dc_phase_deg = loop_deg[0]
-
-* find the margin at unity gain
-meas ac unity_gain_hz when loop_db=0 fall=1
-meas ac phase_at_unity find loop_deg at=unity_gain_hz
-let shift = phase_at_unity - dc_phase_deg
-let wrapped = shift - 360*floor((shift + 180)/360)
-let phase_margin_deg = 180 - abs(wrapped)
-
-* The Miller capacitor sits on the driving side of the break, so the broken loop has a
-* right-half-plane pole and its phase crosses 180 degrees above 0 dB. The height of that
-* crossing is the margin against a loss of loop gain.
-meas ac phase_cross_hz when loop_deg=180 cross=1
-meas ac lower_margin_db find loop_db at=phase_cross_hz
 echo "dc_gain_db = $&dc_gain_db"
-echo "lower_margin_db = $&lower_margin_db"
+
+* Find the phase margin at unity gain
+meas ac unity_gain_hz when loop_db=0 fall=1
+meas ac lag_at_unity find lag at=unity_gain_hz
+let phase_margin_deg = 180 - abs(lag_at_unity)
 echo "unity_gain_hz = $&unity_gain_hz"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* Find the gain margin where the phase lag reaches 180 degrees
+let largest_lag_deg = vecmax(abs(lag))
+echo "largest_lag_deg = $&largest_lag_deg"
+if largest_lag_deg ge 180
+  let turn = abs(lag) - 180
+  meas ac phase_cross_hz when turn=0 rise=1
+  meas ac gain_at_cross find loop_db at=phase_cross_hz
+  let gain_margin_db = -gain_at_cross
+  echo "phase_cross_hz = $&phase_cross_hz"
+  echo "gain_margin_db = $&gain_margin_db"
+else
+  echo "the phase lag stays below 180 degrees up to 100 MHz, so the gain margin is unbounded"
+end
+
+* Step the offset with the loop closed, so that VY - VX follows it through T/(1 + T)
+echo "closed-loop step of 1 mV at the OTA input"
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 0
+tran 2n 12u 0 5n
+let out = v(vy) - v(vx)
+meas tran out_before avg out from=1.5u to=2u
+meas tran out_after avg out from=11u to=12u
+let response = (out - out_before)/(out_after - out_before)
+let step_overshoot_pct = 100*(vecmax(response) - 1)
+let band = abs(response - 1) - 0.02
+meas tran step_settled_s when band=0 cross=last
+let step_settle_us = step_settled_s*1e6 - 2
+let step_gain = (out_after - out_before)/1m
+echo "step_gain = $&step_gain"
+echo "step_overshoot_pct = $&step_overshoot_pct"
+echo "step_settle_us = $&step_settle_us"
 .endc
 .end

@@ -155,6 +155,10 @@ stack lv_nmos M3 6 {*}$segment VS VH VSS VSS "triode, 6 segments of 0.5/1: the w
 newrow
 stack lv_nmos M4 10 {*}$segment VH VH VSS VSS "gate reference, diode of M3's segments; 10 against 6 balances the current at -20 and 85 C"
 newrow
+cmim CC 45e-6 45e-6 VG ZERO "Miller capacitor from VG to VY, 3.0 pF, in the core so that the OTA meets VG at its output alone and the loop can be broken there"
+cmim CB 16e-6 16e-6 VG VX "balance capacitor from VG to VX, cancels the Miller current into VY while VDD ramps"
+mos lv_pmos MZ 1u 10u VY VSS ZERO ZERO "zero nuller, one 1/10 triode pMOS, gate on VSS so that the overdrive does not follow VDD, well on its source"
+newrow
 wireload CW1 5f VX "wire load"
 wireload CW2 5f VY "wire load"
 wireload CW3 5f VS "wire load"
@@ -173,12 +177,6 @@ mos hv_nmos MB {*}$hvunit MIRROR VY VSS VSS "input on VY, same as MA"
 mos lv_pmos MLA {*}$punit VG MIRROR VDD VDD "mirror output, core pMOS unit"
 mos lv_pmos MLB {*}$punit MIRROR MIRROR VDD VDD "mirror diode"
 newrow
-cmim CC 16e-6 16e-6 VG ZERO "Miller capacitor from VG to VY, 0.38 pF"
-cmim CB 16e-6 16e-6 VG VX "balance capacitor from VG to VX, cancels the Miller current into VY while VDD ramps"
-mos lv_pmos MZ1 1u 10u N1 VSS ZERO ZERO "zero nuller, 3 x 1/10 triode pMOS, gate on VSS so that the overdrive does not follow VDD, each well on its source"
-mos lv_pmos MZ2 1u 10u N2 VSS N1 N1
-mos lv_pmos MZ3 1u 10u VY VSS N2 N2
-newrow
 wireload CW1 5f VG "wire load"
 wireload CW2 5f MIRROR "wire load"
 finish [file join $folder exc_refota.sch]
@@ -196,7 +194,7 @@ newrow
 mos lv_nmos MD 1u 10u P P VSS VSS "arming diode"
 stack lv_nmos MK 5 1u 10u N P VSS VSS "arming sink, holds N low until the copy passes it"
 newrow
-mos hv_pmos MI 1u 2u VX N VDD VDD "injector into VX, off once the copy of the core current passes the arming sink"
+mos hv_pmos MI 4u 1u VX N VDD VDD "injector into VX, off once the copy of the core current passes the arming sink; 4/1 lifts VX ahead of VY, which a 1/2 device cannot at the slow corner against the gate capacitance of M2"
 mos lv_pmos MG 1u 2u VSS N VG VDD "pulls VG down while armed: with VG high M3's gate falls, M2 cannot pull VY down, and the injector alone cannot restart the core"
 wireload CW1 5f N "wire load"
 finish [file join $folder exc_startup.sch]
