@@ -31,9 +31,16 @@ let dip = vecmin(ir[length(ir)/2, length(ir) - 1])/ir_final
 let ir_min_late = dip
 meas tran ir_peak max ir
 let ir_peak_na = ir_peak*1e9
+
+* Report the lowest current after the peak, near zero when the core falls back
+let near_peak = 0.99*ir_peak
+meas tran near_peak_s when ir=$&near_peak rise=1
+meas tran ir_low min ir from=$&near_peak_s to=60u
+let low_after_peak_ratio = ir_low/ir_final
 echo "ir_na = $&ir_na"
 echo "settle_us = $&settle_us"
 echo "ir_peak_na = $&ir_peak_na"
 echo "late_min_ratio = $&ir_min_late"
+echo "low_after_peak_ratio = $&low_after_peak_ratio"
 .endc
 .end
