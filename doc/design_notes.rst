@@ -289,6 +289,132 @@ Open with this cut:
   and slow, and the fast margin is 44.2 deg. The bench still breaks the loop
   at VG with both capacitors on the driving side (design review, finding 19).
 
+Reference core, start-up and loop
+---------------------------------
+
+This cut keeps the third cut's core and mirrors and changes the injector and
+the compensation. The Miller capacitor, its zero nuller and the balance
+capacitor move from the OTA cell into the core cell, so the OTA cell holds
+only MA, MB, MLA and MLB, and its output is the one connection between the
+OTA and VG. The nets are the same as before.
+
+==========  ========================================  ==========================
+Device      This cut                                  Third cut
+==========  ========================================  ==========================
+MI          hv pMOS 4/1                               hv pMOS 1/2
+CC          3.0 pF (MIM 45 x 45 um), in exc_refcore   0.38 pF, in exc_refota
+MZ          one lv pMOS 1/10, in exc_refcore          three 1/10, in exc_refota
+CB          0.38 pF, in exc_refcore                   the same, in exc_refota
+==========  ========================================  ==========================
+
+Start-up at the slow corner
+   A scratch transient of the third cut at slow (the ``refstart`` deck with
+   VX, VY, VG, VH and N written out) shows that the core does not overshoot
+   from above there. It comes up while VX is still at 0.21 V at 2 us,
+   because MP1 and the 1/2 injector charge VX slowly against the gate
+   capacitance of M2, while VY, which carries little capacitance, rises to
+   0.56 V. The OTA then sees VY above VX and drives VG to 1.1 V, and the core
+   stays at zero until the arming sink pulls N low again. With the third
+   cut's compensation a 4/1 injector lifts VX to 0.57 V by 2 us, ahead of VY
+   (0.43 V). The core then comes up with M2 sinking more than MP2 delivers,
+   and the loop settles from that side. The kept 3.0 pF Miller capacitor
+   couples more of VG's fall into VY, which reaches 0.71 V at 2 us, and VX
+   passes it at 2.9 us.
+
+Loop gain
+   ``benches/refloop.sp`` breaks the loop with a 0 V source from VG to the
+   OTA's output and a unit current into VG, and combines the two injections
+   as T = (Tv Ti - 1)/(Tv + Ti + 2). Both injections keep the real loading
+   on both sides of the break, and with the compensation in the core every
+   loop, the Miller capacitor's local loop included, passes through this one
+   wire. Ti is the current into the OTA over the current into VG. The
+   earlier bench took it with a minus sign, which is harmless where the
+   driving side has a low impedance but not at the OTA's output. There it
+   turned the dominant pole (about 15 Hz) into an apparent right-half-plane
+   pole, whose phase rose by 90 deg. Its 44.2 deg at fast and the missing
+   figure at tt came from that error. With the sign corrected, the third
+   cut's compensation gives 26.9 deg and 13.9 dB at tt, and the closed-loop
+   step overshoots by 50%, which agrees with that margin.
+
+   The bench prints the gain margin where the phase lag first reaches
+   180 deg. If it never does up to 100 MHz, the bench says that the gain
+   margin is unbounded and no measure fails. The closed-loop check steps a
+   1 mV source in series with the OTA's input on VX, so VY - VX follows it
+   through T/(1 + T). An earlier version stepped a current into VX, but the
+   response from VX to IR has zeros of its own, and its overshoot (63% at
+   a margin of 27 deg, 71% at 62 deg) said little about the margin.
+
+Operating point of the loop bench
+   Nodesets on N (at VDD), VH (0.8 V) and VS (0.07 V) put the start-up in
+   its released state with M3 conducting, and dynamic gmin stepping then
+   converges at every corner, with no transient fallback in the logs. With
+   nodesets on VG, VX and VY as well, every stepping method failed at slow,
+   and the transient fallback left IR at 110.2 nA against 114.3 nA
+   (scratch deck of the operating point alone).
+
+Tries, in order (scratch decks of the three cells; start-up from the
+``refstart`` transient, 30 us at slow; loop figures from the committed
+``refloop`` deck at tt):
+
+1. A 1.9 pF MIM capacitor on VH, to hold M3's gate while VX lags: the same
+   course as the third cut, with the core off from 3 to 30 us. Rejected.
+2. Injector 4/1: holds 114.3 nA from about 15 us at slow, and 119.7 nA and
+   120.7 nA within 1% from 13.0 and 11.2 us at tt and fast (60 us runs).
+   Kept.
+3. Injector 10/1: its larger gate slows the fall of N, so the core starts
+   only at 5 us, and it holds 114.3 nA. Not kept.
+4. Compensation, loop figures at tt:
+
+   ========  ===========  ======  ======  =========  ==============
+   CC (pF)   Nuller       PM      GM      Unity      Step overshoot
+   ========  ===========  ======  ======  =========  ==============
+   0.38      3 x 1/10     26.9    13.9    249 kHz    50.2%
+   0.73      3 x 1/10     35.7    14.0    251 kHz    not run
+   1.5       3 x 1/10     42.2    14.0    264 kHz    not run
+   3.0       3 x 1/10     44.1    14.0    275 kHz    not run
+   4.5       3 x 1/10     44.5    14.0    280 kHz    not run
+   1.5       1 x 1/10     41.7    20.2    156 kHz    not run
+   3.0       1 x 1/10     61.7    20.5    115 kHz    12.3% (kept)
+   ========  ===========  ======  ======  =========  ==============
+
+   With three nuller segments the gain flattens between 30 and 80 kHz, so
+   the crossing stays near 250 kHz, where the poles above 300 kHz take the
+   phase. With one segment the flat part is gone, and the larger capacitor
+   brings the crossing down to about 115 kHz.
+
+Measured with the kept sizes (schematic, ``signoff sim
+signoff/exciter.toml BENCH --corner CORNER --samples 0`` into
+``/tmp/ref4_runs/core4c_CORNER``, ``start4c_CORNER`` and ``loop4c_CORNER``):
+
+==================================  ========  ========  ========  ==========
+Figure                              tt        slow      fast      budget
+==================================  ========  ========  ========  ==========
+IR at 27 C (nA)                     119.7     116.1     122.5     116
+Drift, -20 to 85 C (%)              1.44      1.55      1.49      1.5
+Into VH at 85 C (% of core)         0.045     0.016     0.120     0.3 (fast)
+Into VX at 85 C (% of core)         0.005     0.005     0.005     0.3 (fast)
+Start-up, within 1% (us)            19.6      15.6      20.3      50
+Start-up, IR at 55 to 60 us (nA)    119.69    114.29    120.65    100
+Start-up, peak IR (nA)              289.0     192.6     176.8
+Loop DC gain (dB)                   94.0      93.1      88.1
+Unity-gain frequency (kHz)          115       106       125
+Phase margin (deg)                  61.7      52.3      69.8      45
+Gain margin (dB)                    20.5      23.0      18.4
+Step overshoot (%)                  12.3      21.4      6.1
+Step within 2% (us)                 7.4       7.9       7.0
+==================================  ========  ========  ========  ==========
+
+The drift and gate currents equal the third cut's, since the changed devices
+carry no current in operation. Scratch transients of the kept cells show the
+course after the release. At tt IR peaks at 289 nA at 4.0 us, dips to
+41.7 nA at 6.5 us and settles without reaching the zero state. At slow the
+peak is 193 nA at 4.8 us and the dip 108.4 nA at 10 us. The fast corner's
+course was not written out, but its run settles within 1% from 20.3 us and
+its IR over the second half of the run stays within 0.01%. The bench now also
+prints the lowest IR after the first peak over the final IR
+(``low_after_peak_ratio``). The 3.0 pF capacitor slows the start by 3 to
+9 us against try 2. The crossed sections were not run again.
+
 Operating points of the analog blocks
 -------------------------------------
 
