@@ -415,6 +415,14 @@ prints the lowest IR after the first peak over the final IR
 (``low_after_peak_ratio``). The 3.0 pF capacitor slows the start by 3 to
 9 us against try 2. The crossed sections were not run again.
 
+Over the 30 mismatch samples at tt (``signoff sim -j 2
+signoff/exciter.toml refstart --corner tt --samples 30`` into
+``/tmp/ref4_runs/start4c_mc_tt``) every sample starts and holds. IR at 55 to
+60 us is 116.31 to 126.65 nA, the time within 1% is 16.95 to 22.28 us, and
+the lowest IR after the first peak is 0.21 to 0.50 of the final IR, so the
+dip after the peak stays clear of the zero state. The samples at slow
+and fast were not run.
+
 Operating points of the analog blocks
 -------------------------------------
 
