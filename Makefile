@@ -34,6 +34,7 @@ build/cells/%.spice: cells/%.sch
 schematics:
 	tclsh cells/exc_cells.tcl
 	tclsh cells/mirror_sch.tcl
+	tclsh cells/ref_cells.tcl
 	tclsh scripts/supply_ramp.tcl benches/supply_ramp.inc
 
 # Synthesise the sequencer and write its transistor-level netlist

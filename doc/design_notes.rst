@@ -71,58 +71,357 @@ that is not a committed bench), the untrimmed current moved +24.5% (hv slow,
 lv fast) and -34% (hv fast, lv slow) from tt, outside the trim span of about
 -22% and +21%. See the design review, row 12.
 
-Reference core, second cut (not adopted)
-----------------------------------------
+Reference core, second cut
+--------------------------
 
-A second cut kept M1, M2 (K = 8), the lv triode device M3, the tail-less
-OTA and the pMOS mirrors, and took M3's gate from an lv diode M4 made of
-M3's own segments and fed with twice the core current, in place of a level
-shift from VX. The lv threshold then cancels between M3 and M4, and the hv
-threshold sets only VX. Every hv device that sets a ratio was a 10/4 unit
-(M1 4 units, M2 32, the OTA inputs one each), M3 and M4 were 16 and 48
-segments of 0.15/1 in series, and the start-up released on a copy of the
-core current alone.
+The second cut keeps M1 (hv diode on VX), M2 (K = 8 times M1, gate VX, drain
+VY), the lv triode device M3, the tail-less OTA and the pMOS mirrors, and
+takes M3's gate from a diode of its own segments (M4) in place of a level
+shift from VX. M4 carries twice the core current from MP4, so M3's overdrive
+is M4's overdrive less VS/2. The lv threshold then cancels between M3 and M4,
+and the hv threshold sets only VX, so the crossed sections move the current
+by a few percent. M4's overdrive rises with temperature (it goes with the
+inverse square root of the mobility), which stands in for a separate rising
+term, so no share of the current rests on a mirror of M1.
 
-Tries, in order (bare core, schematic):
+Every hv device that sets a ratio is a 10/4 unit (M1 4 units, M2 32, the OTA
+inputs one each), and M3 and M4 are 0.15/1 segments in series (16 and 48).
+The start-up keeps its arming chain and injector and drops the sense device
+on VX, so it lets go when a copy of the core current passes the arming sink.
+``cells/ref_cells.tcl`` writes the three schematics.
 
-1. The plan's level shift, M3's gate at VX plus a PTAT voltage, probed with
-   the shift as an ideal source in scratch decks. Shifts of 0.28, 0.45 and
-   0.6 V left a slope of -0.21, -0.13 and -0.10 %/K, and at 0.28 V the
-   crossed sections gave 0.743 and 1.240 of tt. An hv device of M1's
-   length that shares M1's gate and source carries a fixed fraction of M1's
-   current, so it cannot supply a rising term.
-2. M4 of 48 segments, M3 of 16 (the cut below).
-3. M4 of 32 and M3 of 12: drift 4.7%, 5.2% and 4.2% at tt, slow and fast,
-   IR 154 nA.
-4. M3 of 17 to bring IR to 116 nA: 112.6 nA, drift 4.5%, 5.0% and 3.8%.
-5. A Miller capacitor of 0.73 pF for the larger OTA inputs: the phase
-   margin at fast fell from 41.9 to 2.7 deg.
+Tries, in order (bare core, ``benches/refcore.sp``; the crossed sections from
+``benches/refcross.tcl``):
 
-Measured on the cut of try 2 (schematic, ``signoff sim`` of the extended
-refcore bench at tt, slow and fast, and of a crossed-section command bench
-at tt):
+1. The level shift as the plan proposed, M3's gate at VX plus a PTAT
+   voltage. Probe decks in ngspice with the shift as an ideal source (not
+   the cell) and M1 at 4 x 10/2: a shift of 0.28, 0.45 and 0.6 V gave a
+   slope of -0.21, -0.13 and -0.10 %/K, and the crossed sections 0.743 and
+   1.240 of tt at 0.28 V, 0.822 and 1.157 at 0.45 V. An hv rising device of
+   M1's length that shares M1's gate and source is a fixed fraction of M1's
+   current, so it cannot rise. Not built.
+2. Gate reference M4, 48 segments, M3 16 segments (kept). Figures below.
+3. M4 32 segments, M3 12: VH falls by 70 mV and the gate current at fast
+   and 85 C to 1.70%, but the slope rises to +0.053 %/K, the drift to 4.7%
+   (tt), 5.2% (slow) and 4.2% (fast), and IR to 154 nA. Rejected.
+4. M3 17 segments with M4 at 48, to bring IR to 116 nA: 112.6 nA, but the
+   drift rose to 4.5% (tt), 5.0% (slow) and 3.8% (fast). Rejected.
+5. Miller capacitor of 0.73 pF for the larger OTA inputs: the phase margin
+   at fast fell from 41.9 to 2.7 deg. Back to 0.38 pF.
+
+Measured with the kept sizes (schematic, ``signoff sim
+signoff/exciter.toml refcore --corner tt``, ``slow`` and ``fast``, and
+``refcross --corner tt``):
 
 =============================  ========  ========  ========  ==========
-Figure                         tt        slow      fast      Budget
+Figure                         tt        slow      fast      budget
 =============================  ========  ========  ========  ==========
 IR at 27 C (nA)                126.5     120.7     129.2     116
 Drift, -20 to 85 C (%)         3.93      3.85      3.24      1.5
-Into M3's gate at 85 C (%)     1.89      0.62      4.34      0.3 (fast)
-Into VX at 85 C (%)            0.012     0.011     0.016     0.3 (fast)
+IR slope at 27 C (%/K)         +0.038    +0.009    +0.023
+Slope of IR/VS (%/K)           -0.282    -0.309    -0.285
+Slope of VS (%/K)              +0.322    +0.322    +0.322
+VH at 27 C (V)                 0.936     1.012     0.850
+Into VH at 85 C (% of IR)      1.89      0.62      4.34      0.3 (fast)
+Into VX at 85 C (% of IR)      0.012     0.011     0.016     0.3 (fast)
 =============================  ========  ========  ========  ==========
 
-The crossed sections gave 1.028 (hv slow, lv fast) and 0.958 (hv fast, lv
-slow) of tt, against 1.245 and 0.66 for the first cut, and 30 mismatch
-samples at tt gave a sigma over mean of 2.96%, against 31%. The cut was not
-adopted, for four reasons. The drift is the curvature of M3's conductance
-times VS, which falls 3 to 4% at -20 C with the slope nulled at 27 C. M3
-and M4 tunnel with their gates at 0.85 to 1.0 V. The reference loop found
-its operating point at tt and slow only through the transient fallback, and
-a bare-core transient from a 1 us supply ramp at tt (scratch deck, 1 ns
-step limit) passed 60 nA at 0.68 us and then fell back to 9 pA by 20 us, so
-the released core did not hold itself on. The whole analog chain ran with
-it (``signoff sim signoff/exciter.toml trim --corner tt``): code 8,
-accuracy 4.13% and drift 4.04%.
+With the sections crossed at 27 C and 1.2 V the current is 1.028 (hv slow,
+lv fast) and 0.958 (hv fast, lv slow) of tt, against 1.245 and 0.66 for the
+first cut. Over 30 mismatch samples at tt (``refcore --samples 30``) sigma
+over mean is 2.96% (116.3 to 132.2 nA), against 31% for the first cut, and
+every sample starts in the sweep. The same 30 samples at slow give 2.72%,
+and there a few samples fall to zero current at the hot end of the sweep
+with VH at 1.01 V, within 0.13 V of the 1.14 V supply.
+
+The drift is the curvature of the product of M3's conductance and VS: the
+slope at 27 C is near zero, while the current falls 3 to 4% at -20 C. The
+gate current into VH is the tunnelling of M3 and M4 at 0.85 to 1.0 V, and
+the zero-slope weighting needs M4 in strong inversion, which sets VH. The
+spread over mismatch comes mostly from the 0.15 um wide segments (4 nm of
+width error per instance) and from M1 against M2.
+
+Open with this cut:
+
+- Drift, gate current into VH and the spread over mismatch miss their
+  budget, with the figures above.
+- ``refloop`` finds its operating point at tt and slow only through the
+  transient fallback, which leaves the loop in a state where the gain never
+  crosses 0 dB, so no margin is printed there. At fast the margin is
+  41.9 deg (schematic, ``signoff sim signoff/exciter.toml refloop --corner
+  fast``).
+- Start-up fails. A bare-core transient at tt from a 1 us supply ramp with a
+  point every 1 ns and a 1 ns step limit (scratch deck of the three cells,
+  not a committed bench) passes 60 nA at 0.68 us and then falls back to
+  9 pA by 20 us, so the released core does not hold itself on. The DC sweep
+  of the refcore bench still finds the operating state. The slow, fast,
+  crossed and mismatch cases were not run.
+- The whole analog chain runs with this core (schematic, ``signoff sim
+  signoff/exciter.toml trim --corner tt``): the search picks code 8, the
+  span is -22.2% and +20.8% with a largest step of 1.41%, and accuracy and
+  drift are 4.13% and 4.04%, over their limits of 4% and 2.5%.
+- IR is 126.5 nA at tt against the 116 nA aimed for.
+
+Reference core, third cut
+-------------------------
+
+The third cut keeps the second cut's topology and runs the core at about
+1.2 uA, ten times its output. MP3 is one unit against ten in MP1 and MP2,
+so IR stays near 116 nA and the mirrors downstream are unchanged. The start-up
+gains a pull-down on VG. ``cells/ref_cells.tcl`` writes the three schematics.
+
+=======  ==============================  ====================================
+Device   Third cut                       Second cut
+=======  ==============================  ====================================
+MP1-MP4  10, 10, 1 and 20 units of 2/8   2, 2, 2 and 4 units of 2/8
+M1       8 units of 10/4                 4 units of 10/4
+M2       128 units (K = 16)              32 units (K = 8)
+M3       6 segments of 0.5/1             16 segments of 0.15/1
+M4       10 segments of 0.5/1            48 segments of 0.15/1
+MG       lv pMOS 1/2 from VG to VSS      none
+=======  ==============================  ====================================
+
+Why the second cut fell back
+   A scratch transient of the second cut (the three cells, 1 us ramp, 1 ns
+   step limit) shows the core overshooting to 385 nA at the end of the ramp,
+   while VX lags on the gate capacitance of M2. VY then rises above VX, the
+   OTA drives VG to VDD, MP4 turns off and VH falls to about 0.15 V. With
+   M3 off, M2 cannot pull VY down, so VY stays at about 0.75 V above VX and
+   the OTA holds VG high. The injector lifts VX to 0.6 V but never above VY,
+   so the core stays at 9 pA. This is a second stable state of the M4 and M3
+   loop, and the arming sink plays no part in it. MG pulls VG down whenever
+   the start-up is armed, so MP4 lifts VH, M3 conducts and VY can fall. With
+   MG alone added to the second cut, the same transient restarts after the
+   start-up re-arms and holds 126.3 nA at 60 us. A weaker pull-down (0.15/20)
+   loses against the OTA's mirror and leaves the core off.
+
+Drift
+   The current falls at both ends of the range, so the weighting is set for
+   equal IR at -20 and 85 C. Three things set the curvature. The mobility's
+   temperature law is not a single power (I/VS^2 falls as T^-1.78 at the cold
+   end and T^-2.0 at the hot end). M1 and M2 in moderate inversion make VS
+   slightly less than PTAT, which moves the balance with the core current.
+   At the slow corner with VH above 1.0 V, MP4 runs out of headroom at 85 C:
+   one scratch case gave -5.4% at 1.14 V and -1.1% at 1.26 V. K = 16 moves
+   the balance to VH of 0.80 V (0.85 V at slow), which leaves MP4 0.24 V.
+   The gate current grows with temperature but takes less than 0.05% of IR
+   at the hot end, so it does not set the curvature.
+
+Tries, in order (scratch decks of the same cells, ``refcore`` sweep):
+
+1. MG on the second cut: starts and holds, as above. Kept.
+2. Core at about 0.5 to 1 uA with K = 8, 16 M1 units, 0.5/1 segments: the
+   balance needs VH of 0.94 to 0.97 V. Drift at tt 1.47 to 1.67%, but 4.2 to
+   6.3% at slow from the MP4 headroom. Rejected.
+3. K = 16, M3 6 and M4 10 segments of 0.5/1, pMOS units of 4/8: drift 1.42%
+   (tt), 1.58% (slow), 1.48% (fast), sigma of IR 2.08% over 30 samples.
+4. The same with segments of 0.7/1 (M3 8, M4 12 to 14) and pMOS units of
+   4/16: sigma 1.69%, but the balance falls between two whole segment
+   counts, and drift is 1.7 to 2.2%. A 30-sample split shows the lv devices
+   give 1.44% (of which M3 and M4 about 1.2%) and the hv devices 0.70%.
+5. Try 3 with pMOS units of 4/16: sigma 1.82%, drift as try 3. The bare-core
+   transient then rings between 78 and 188 nA, because the 41 pMOS gates put
+   about 20 pF on VG. Rejected.
+6. Try 3 with pMOS units of 2/8 (kept). The transient settles at 119.7 nA.
+
+Measured with the kept sizes (schematic, ``signoff sim
+signoff/exciter.toml refcore`` at each corner into
+``/tmp/ref3_runs/core3b_CORNER``, ``refcross`` into
+``/tmp/ref3_runs/cross3b_tt``, ``refloop`` into ``/tmp/ref3_runs/loop3b_CORNER``):
+
+=================================  ========  ========  ========  ==========
+Figure                             tt        slow      fast      budget
+=================================  ========  ========  ========  ==========
+IR at 27 C (nA)                    119.7     116.1     122.5     116
+Core current at 27 C (nA)          1193      1156      1221
+Drift, -20 to 85 C (%)             1.44      1.55      1.49      1.5
+IR at -20 C, from 27 C (%)         -1.35     -1.55     -1.19
+IR at 85 C, from 27 C (%)          -1.44     -1.41     -1.49
+VH at 27 C (V)                     0.799     0.854     0.744
+Into VH at 85 C (% of core)        0.045     0.016     0.120     0.3 (fast)
+Into VX at 85 C (% of core)        0.004     0.004     0.004     0.3 (fast)
+Operating point of ``refloop``     gmin      fallback  gmin
+Phase margin (deg)                 (1)       (1)       44.2      45
+=================================  ========  ========  ========  ==========
+
+(1) The measure of the phase crossing finds nothing, which voids the run.
+At tt the loop gain crosses 0 dB at 247 kHz with the phase 132 deg from its
+DC value. At slow the transient fallback leaves a state with 43 dB of DC
+gain, against about 100 dB at tt.
+
+The gate current is given as a part of the core current (the current in
+MP1), because the error that it makes in IR is relative to the current that
+feeds VH. As a part of IR it is ten times larger.
+
+With the sections crossed at 27 C and 1.2 V the current is 1.039 (hv slow,
+lv fast) and 0.957 (hv fast, lv slow) of tt. Over 30 mismatch samples at tt
+sigma over mean is 2.21% (116.3 to 126.7 nA), and every sample keeps its
+operating point over the sweep.
+
+The start-up bench (``benches/refstart.sp``: the three cells, the 1 Ohm
+supply, the 1 us ramp with a point every 1 ns, a 1 ns step limit for all of
+its 60 us) gives, on the schematic (``signoff sim signoff/exciter.toml
+refstart --samples 0`` into ``/tmp/ref3_runs/start3b_CORNER``):
+
+======  ===========  ==============  ==============================
+Corner  IR (nA)      Within 1% (us)  Course
+======  ===========  ==============  ==============================
+tt      119.71       23.4            falls back once, restarts, holds
+slow    69.1 (open)  not settled     falls back and is still restarting at 60 us
+fast    120.68       18.2            falls back once, restarts, holds
+======  ===========  ==============  ==============================
+
+At tt and fast the final IR equals the sweep's value at the corner's
+temperature. At every corner the core overshoots at the end of the ramp,
+falls to its zero state, and restarts when the arming sink has pulled N low
+again, which takes 10 to 20 us. At slow the re-arming is slower and the
+core does not hold within the run. The 30 mismatch samples were not run.
+
+Open with this cut:
+
+- The spread over mismatch misses its budget. M3 and M4 set most of it, and
+  more gate area for them costs gate current in proportion.
+- Drift misses at slow by 0.05%; the curvature alone is about 1.4%.
+- Start-up fails at slow, and every corner falls back once before it
+  holds. Faster re-arming (a stronger arming sink against a larger copy) or
+  a slower pull on VG during the ramp are the next things to try.
+- ``refloop`` needs the transient fallback at slow and prints no margin at tt
+  and slow, and the fast margin is 44.2 deg. The bench still breaks the loop
+  at VG with both capacitors on the driving side (design review, finding 19).
+
+Reference core, start-up and loop
+---------------------------------
+
+This cut keeps the third cut's core and mirrors and changes the injector and
+the compensation. The Miller capacitor, its zero nuller and the balance
+capacitor move from the OTA cell into the core cell, so the OTA cell holds
+only MA, MB, MLA and MLB, and its output is the one connection between the
+OTA and VG. The nets are the same as before.
+
+==========  ========================================  ==========================
+Device      This cut                                  Third cut
+==========  ========================================  ==========================
+MI          hv pMOS 4/1                               hv pMOS 1/2
+CC          3.0 pF (MIM 45 x 45 um), in exc_refcore   0.38 pF, in exc_refota
+MZ          one lv pMOS 1/10, in exc_refcore          three 1/10, in exc_refota
+CB          0.38 pF, in exc_refcore                   the same, in exc_refota
+==========  ========================================  ==========================
+
+Start-up at the slow corner
+   A scratch transient of the third cut at slow (the ``refstart`` deck with
+   VX, VY, VG, VH and N written out) shows that the core does not overshoot
+   from above there. It comes up while VX is still at 0.21 V at 2 us,
+   because MP1 and the 1/2 injector charge VX slowly against the gate
+   capacitance of M2, while VY, which carries little capacitance, rises to
+   0.56 V. The OTA then sees VY above VX and drives VG to 1.1 V, and the core
+   stays at zero until the arming sink pulls N low again. With the third
+   cut's compensation a 4/1 injector lifts VX to 0.57 V by 2 us, ahead of VY
+   (0.43 V). The core then comes up with M2 sinking more than MP2 delivers,
+   and the loop settles from that side. The kept 3.0 pF Miller capacitor
+   couples more of VG's fall into VY, which reaches 0.71 V at 2 us, and VX
+   passes it at 2.9 us.
+
+Loop gain
+   ``benches/refloop.sp`` breaks the loop with a 0 V source from VG to the
+   OTA's output and a unit current into VG, and combines the two injections
+   as T = (Tv Ti - 1)/(Tv + Ti + 2). Both injections keep the real loading
+   on both sides of the break, and with the compensation in the core every
+   loop, the Miller capacitor's local loop included, passes through this one
+   wire. Ti is the current into the OTA over the current into VG. The
+   earlier bench took it with a minus sign, which is harmless where the
+   driving side has a low impedance but not at the OTA's output. There it
+   turned the dominant pole (about 15 Hz) into an apparent right-half-plane
+   pole, whose phase rose by 90 deg. Its 44.2 deg at fast and the missing
+   figure at tt came from that error. With the sign corrected, the third
+   cut's compensation gives 26.9 deg and 13.9 dB at tt, and the closed-loop
+   step overshoots by 50%, which agrees with that margin.
+
+   The bench prints the gain margin where the phase lag first reaches
+   180 deg. If it never does up to 100 MHz, the bench says that the gain
+   margin is unbounded and no measure fails. The closed-loop check steps a
+   1 mV source in series with the OTA's input on VX, so VY - VX follows it
+   through T/(1 + T). An earlier version stepped a current into VX, but the
+   response from VX to IR has zeros of its own, and its overshoot (63% at
+   a margin of 27 deg, 71% at 62 deg) said little about the margin.
+
+Operating point of the loop bench
+   Nodesets on N (at VDD), VH (0.8 V) and VS (0.07 V) put the start-up in
+   its released state with M3 conducting, and dynamic gmin stepping then
+   converges at every corner, with no transient fallback in the logs. With
+   nodesets on VG, VX and VY as well, every stepping method failed at slow,
+   and the transient fallback left IR at 110.2 nA against 114.3 nA
+   (scratch deck of the operating point alone).
+
+Tries, in order (scratch decks of the three cells; start-up from the
+``refstart`` transient, 30 us at slow; loop figures from the committed
+``refloop`` deck at tt):
+
+1. A 1.9 pF MIM capacitor on VH, to hold M3's gate while VX lags: the same
+   course as the third cut, with the core off from 3 to 30 us. Rejected.
+2. Injector 4/1: holds 114.3 nA from about 15 us at slow, and 119.7 nA and
+   120.7 nA within 1% from 13.0 and 11.2 us at tt and fast (60 us runs).
+   Kept.
+3. Injector 10/1: its larger gate slows the fall of N, so the core starts
+   only at 5 us, and it holds 114.3 nA. Not kept.
+4. Compensation, loop figures at tt:
+
+   ========  ===========  ======  ======  =========  ==============
+   CC (pF)   Nuller       PM      GM      Unity      Step overshoot
+   ========  ===========  ======  ======  =========  ==============
+   0.38      3 x 1/10     26.9    13.9    249 kHz    50.2%
+   0.73      3 x 1/10     35.7    14.0    251 kHz    not run
+   1.5       3 x 1/10     42.2    14.0    264 kHz    not run
+   3.0       3 x 1/10     44.1    14.0    275 kHz    not run
+   4.5       3 x 1/10     44.5    14.0    280 kHz    not run
+   1.5       1 x 1/10     41.7    20.2    156 kHz    not run
+   3.0       1 x 1/10     61.7    20.5    115 kHz    12.3% (kept)
+   ========  ===========  ======  ======  =========  ==============
+
+   With three nuller segments the gain flattens between 30 and 80 kHz, so
+   the crossing stays near 250 kHz, where the poles above 300 kHz take the
+   phase. With one segment the flat part is gone, and the larger capacitor
+   brings the crossing down to about 115 kHz.
+
+Measured with the kept sizes (schematic, ``signoff sim
+signoff/exciter.toml BENCH --corner CORNER --samples 0`` into
+``/tmp/ref4_runs/core4c_CORNER``, ``start4c_CORNER`` and ``loop4c_CORNER``):
+
+==================================  ========  ========  ========  ==========
+Figure                              tt        slow      fast      budget
+==================================  ========  ========  ========  ==========
+IR at 27 C (nA)                     119.7     116.1     122.5     116
+Drift, -20 to 85 C (%)              1.44      1.55      1.49      1.5
+Into VH at 85 C (% of core)         0.045     0.016     0.120     0.3 (fast)
+Into VX at 85 C (% of core)         0.005     0.005     0.005     0.3 (fast)
+Start-up, within 1% (us)            19.6      15.6      20.3      50
+Start-up, IR at 55 to 60 us (nA)    119.69    114.29    120.65    100
+Start-up, peak IR (nA)              289.0     192.6     176.8
+Loop DC gain (dB)                   94.0      93.1      88.1
+Unity-gain frequency (kHz)          115       106       125
+Phase margin (deg)                  61.7      52.3      69.8      45
+Gain margin (dB)                    20.5      23.0      18.4
+Step overshoot (%)                  12.3      21.4      6.1
+Step within 2% (us)                 7.4       7.9       7.0
+==================================  ========  ========  ========  ==========
+
+The drift and gate currents equal the third cut's, since the changed devices
+carry no current in operation. Scratch transients of the kept cells show the
+course after the release. At tt IR peaks at 289 nA at 4.0 us, dips to
+41.7 nA at 6.5 us and settles without reaching the zero state. At slow the
+peak is 193 nA at 4.8 us and the dip 108.4 nA at 10 us. The fast corner's
+course was not written out, but its run settles within 1% from 20.3 us and
+its IR over the second half of the run stays within 0.01%. The bench now also
+prints the lowest IR after the first peak over the final IR
+(``low_after_peak_ratio``). The 3.0 pF capacitor slows the start by 3 to
+9 us against try 2. The crossed sections were not run again.
+
+Over the 30 mismatch samples at tt (``signoff sim -j 2
+signoff/exciter.toml refstart --corner tt --samples 30`` into
+``/tmp/ref4_runs/start4c_mc_tt``) every sample starts and holds. IR at 55 to
+60 us is 116.31 to 126.65 nA, the time within 1% is 16.95 to 22.28 us, and
+the lowest IR after the first peak is 0.21 to 0.50 of the final IR, so the
+dip after the peak stays clear of the zero state. The samples at slow
+and fast were not run.
 
 Mirror bias, wide-swing cascodes (not adopted)
 ----------------------------------------------
@@ -157,7 +456,6 @@ tt in both, against a budget of 1%. Its cause is not the drains but the
 gate leakage of the thin-oxide unit arrays, which draws about 0.6% of IR at
 tt and 1.5% at fast from the input's feed, so the next step is less gate
 area on VGP and VGN or a feed that supplies that current.
-
 Operating points of the analog blocks
 -------------------------------------
 

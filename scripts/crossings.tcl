@@ -26,6 +26,7 @@ foreach corner {slow fast} {
 }
 lappend runs [list $exciter loadreg fast {}]
 lappend runs [list $exciter trim tt {--samples 30}]
+lappend runs [list $crossings refstart tt {--samples 30}]
 
 # Start the runs, a few at a time
 file mkdir $out
