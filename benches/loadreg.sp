@@ -55,8 +55,12 @@ echo "headroom: source cascode VDS - VDSsat $&margin_low V at 1 kOhm, $&margin_h
 let change_positive = 100 * (vecmax(positive) - vecmin(positive)) / positive[9]
 set change_positive = $&change_positive
 
+* Flip the pulses' first values too: where Newton fails, ngspice's transient
+* operating point starts the phases from them and not from the dc values
 alter vpositive dc = 0
 alter vnegative dc = $&corner_vdd
+alter @vpositive[pulse] = [ 0 0 5u 10n 10n 1 2 ]
+alter @vnegative[pulse] = [ $&corner_vdd $&corner_vdd 5u 10n 10n 1 2 ]
 dc rsensor 1k 50k 1k
 let resistance = 1k + 1k * vector(50)
 let negative = -(v(exc) - v(com)) / resistance
