@@ -17,13 +17,13 @@ if {![info exists ::env(SIGNOFF_RAMP_US)] || ![string is double -strict $::env(S
 }
 set ramp [expr {$::env(SIGNOFF_RAMP_US) * 1e-6}]
 
-# Supply ramp in 1000 steps, then the clock from the 90% point for three
-# halves past the supply's last rise
+# Supply ramp in 1000 steps, then the clock from the 90% point until three
+# halves have passed after the ramp's end
 set ninety [expr {0.9 * $ramp}]
 set period 1e-6
 set supply {}
 pwl::ramp supply 0 $ramp 0 1 [expr {$ramp / 1000}]
-set edge_count 155
+set edge_count [expr {int(ceil(($ramp - $ninety) / $period)) + 155}]
 
 # Brown-out: 0.6 V for 10 us once the first start-up has settled
 if {$mode eq "brownout"} {
@@ -38,6 +38,9 @@ if {$mode eq "brownout"} {
 }
 set edges [pwl::clock_edges $ninety $period $edge_count]
 set stop [lindex $edges end]
+
+# Step limit of 50 ns on the 1 us ramp, and a thousandth of a slower ramp
+set step [expr {max(50e-9, $ramp / 1000)}]
 set clock {0 0}
 pwl::clock clock [lrange $edges 0 end-1] $period
 
@@ -61,7 +64,7 @@ set deck [string map [list \
     @supply@ [pwl::source vsupply supply 0 $supply] \
     @reset@ $reset @trim@ [bench::trim_pins 16] @sensor@ [bench::sensor] \
     @clock@ [pwl::source vclock clock_source 0 $clock] \
-    @stop@ [format %.9g $stop]] {exciter start-up, whole circuit from a supply ramp
+    @step@ [format %.9g $step] @stop@ [format %.9g $stop]] {exciter start-up, whole circuit from a supply ramp
 
 .include @header@
 .include @netlist@
@@ -87,7 +90,7 @@ cpad_clk clk_pin 0 0.2p
 
 .control
 set num_threads=1
-tran 50n @stop@ uic
+tran @step@ @stop@ uic
 let sensor = v(exc) - v(com)
 wrdata startup.txt v(supply) sensor v(src_exc) v(snk_exc)
 echo "written = 1"

@@ -578,8 +578,9 @@ Reversal bench after full halves, with the sequencer co-simulated
    The measurement finds the park exit and both reversals from the phase
    lines and refuses a half shorter than 49 us on either side.
 
-   Both COM loads were run with the sequencer co-simulated (schematic,
-   ``signoff sim signoff/exciter.toml reversal --corner C``, with ``--at
+   Both COM loads were run with the sequencer co-simulated and the first
+   cut of the reference (schematic, ``signoff sim signoff/exciter.toml
+   reversal --corner C``, with ``--at
    cload_pf=1`` for the 1 pF load, the pad's 1 pF on top of each):
 
    ======  ======================  ======================
@@ -665,8 +666,9 @@ Start-up bench on the whole circuit
    ramp and released 0.5 us after the 90% point is the ``startup_reset``
    bench, outside CI.
 
-   Figures, RST_N high (schematic, ``signoff sim signoff/exciter.toml
-   startup --corner C --at ramp_us=R``):
+   Figures with the first cut of the reference, RST_N high (schematic,
+   ``signoff sim signoff/exciter.toml startup --corner C --at
+   ramp_us=R``):
 
    ======  ===========  ===========
    Corner  1 us ramp    1 ms ramp
@@ -697,7 +699,8 @@ Crossed corners and brown-out
    wcs), each the other way round from the sign-off's slow and fast.
    It also runs a brown-out at slow and fast, the loadreg bench at fast and
    the trim bench over the 30 mismatch samples at tt. Results from its run
-   of 2026-12-25 (schematic):
+   of 2026-12-25, made with the first cut of the reference before the
+   third cut replaced it (schematic):
 
    ==============================  ================  ================
    Bench, figure                   slow_cold         fast_hot

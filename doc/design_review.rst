@@ -147,44 +147,48 @@ recorded runs, and the design notes keep their results.
        sections the bare core spans 71.5 to 134.5 nA, a ratio of 1.88 against
        the trim's 1.6.
      - blocker
-     - Raise Vov3 to about 0.6 V, for example by a PTAT level shift of M3's
-       gate, and show that start-up leaves the low state that an ideal shift
-       showed. Open: a second cut with M3's gate on an lv diode held the
-       crossed sections to 1.028 and 0.958 of tt but missed drift and start-
-       up, and was not adopted (design notes).
-     - Bare-core rows at both crossed sections in the project's configuration
-       and the trim bench there. Not built yet, listed as
-       ``crossed_corners``.
+     - M3's gate taken from an lv diode M4 of M3's own segments, fed with
+       twice the core current, so the lv threshold cancels and the hv
+       threshold sets only VX. Done: with the sections crossed the bare core
+       holds 1.039 and 0.957 of tt.
+     - Project rows ``reference_crossed_hv_slow`` and
+       ``reference_crossed_hv_fast`` on the refcross bench. The trim at both
+       crossed sections is not built yet (listed as ``crossed_corners``).
    * - 15
      - M4 shares M1's gate and source, so IR = I_TD / (1 - a) multiplies the
        error of its share a by 2.2, with M1 at 0.6 um2. At tt and code 16 the
        mismatch samples put the output between 0.52 and 1.99 uA, and the
        mismatch row cannot see it.
      - blocker
-     - A rising term whose share does not multiply a small device's error,
-       and tens of um2 for M1, M2, M4 and the OTA inputs. Open, with the
-       reference.
-     - A project row on the untrimmed IR over 30 samples (not built yet),
-       and the trim and accuracy over the 30 samples in ``make crossings``,
-       where 12 of 30 parts come within 4% on the first cut's reference.
+     - The rising term is M4's overdrive, so no share of the current rests on
+       a mirror of M1. M1 is 8 and M2 128 hv units of 10/4, M3 and M4 lv
+       segments of 0.5/1. The spread fell from about 31% to 2.21%, against a
+       budget of 1.5%. Open: M3 and M4 set about 1.2% of it, and wider
+       segments cost drift.
+     - Project row ``reference_spread`` (listed) over 30 samples in the
+       refcore bench, and the trim and accuracy over 30 samples in ``make
+       crossings``.
    * - 16
      - M4's share rises through the hv reverse short-channel difference
        between L = 0.6 and 10 um. The share for zero slope moves from 0.525
        at slow to 0.581 at fast, so one weighting leaves the bare core at
        3.25% and 4.58%.
      - major
-     - Equal lengths for every device that sets a ratio, and a rising term
-       measured at every corner. Open, with the reference.
-     - Row ``drift`` at slow and fast (listed), and the bare-core bench's
-       slopes at every corner.
+     - Every device that sets a ratio has one length, and the rising term is
+       measured at every corner. The bare core drifts 1.44%, 1.55% and 1.49%
+       at tt, slow and fast, with the weighting set for equal current at -20
+       and 85 C. Slow is 0.05% over its budget.
+     - Row ``drift`` at every corner; project row ``reference_drift`` (slow
+       listed).
    * - 17
      - M3's 160 um2 of thin gate draws 1.6% of IR from VX at tt and 5% at lv
        fast.
      - major
-     - A smaller gate area at the same W/L, within 0.3% of IR for gate
-       current into any core node at fast and 85 C. Open, with the reference.
-     - The bare-core bench's gate-current print (not built yet); row
-       ``drift`` at fast.
+     - M3 and M4 at 0.5/1 segments with the core at 1.2 uA. Done: the gate
+       current into VH is 0.12% of the core current at fast and 85 C, and
+       into VX 0.005%.
+     - Project rows ``reference_gate_current`` and ``reference_vx_current``
+       at fast.
    * - 18
      - Code 16 gives 0.961 uA at tt, 3.9% below nominal before any corner,
        and at fast code 31 reaches only 0.949 uA. The sink's units run at
@@ -202,11 +206,14 @@ recorded runs, and the design notes keep their results.
        on the driving side, which leaves a positive local loop closed, so the
        158 deg printed is a wrapped figure.
      - major
-     - Break the loop where it is single with its loading replicated, and
-       confirm with the closed-loop poles and a small-signal step at every
-       corner. Open.
-     - Row ``reference_loop_margin`` on the repaired bench; a step run at
-       every corner, recorded. Neither is built yet.
+     - The loop is broken at the OTA's output, the only wire into VG once the
+       Miller capacitor and its nuller sit in the core cell, with both
+       injections, and a sign error of the old current-injection ratio is
+       corrected. The Miller capacitor is 3 pF with one nuller segment. Done:
+       61.7, 52.3 and 69.8 deg, gain margins 20.5, 23.0 and 18.4 dB, and a 1
+       mV closed-loop step that overshoots 12%, 21% and 6% at tt, slow and
+       fast.
+     - Row ``reference_loop_margin``; the step in the same bench.
    * - 20
      - The reversal bench reached its reversals after halves of 3.4 and 11 us
        and took its final value 8 us after the edge, where the sensor still
@@ -277,10 +284,12 @@ recorded runs, and the design notes keep their results.
      - The trim multiplies, so its reach is a ratio, and at hv fast with lv
        slow code 31 leaves 2.1% for the other accuracy terms.
      - major
-     - Vov3 of about 0.6 V at tt, tt centred on the spread, the reach stated
-       as 0.84 to 1.26 of nominal. Open, with the reference.
-     - The bare-core rows and the trim bench at both crossed sections. Not
-       built yet.
+     - The reach is stated as a ratio, and the crossed sections no longer
+       move the current by the threshold difference, because the lv threshold
+       cancels between M3 and M4 (row 14). Done for the bare core.
+     - Project rows ``reference_crossed_hv_slow`` and
+       ``reference_crossed_hv_fast``; the trim bench at both crossed sections
+       is not built yet.
    * - 28
      - The first CPU table did not count two COM loads, two reset modes and a
        clock through the 1 ms ramp.
@@ -320,8 +329,11 @@ recorded runs, and the design notes keep their results.
        samples stop with "timestep too small" where the start-up switches the
        core on.
      - major
-     - A start-up whose release cannot leave the core in its zero state,
-       shown over the 30 samples at every corner with the time step forced
-       small. Open, with the reference.
-     - Row ``mismatch`` on 30 of 30 samples (listed) and the refcore bench's
-       samples.
+     - A 4/1 injector lifts VX ahead of VY, and a pull-down on VG acts
+       whenever the start-up is armed, so the core cannot rest in its second
+       state with VH collapsed. Done on the bare core: it starts and holds at
+       tt, slow and fast within 20.3 us, and in all 30 samples at tt within
+       22.3 us.
+     - Project rows ``reference_start_time`` and ``reference_start_current``
+       at every corner; the 30 samples in ``make crossings``; row
+       ``mismatch`` on 30 of 30 samples.
