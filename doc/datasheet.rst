@@ -27,9 +27,9 @@ current before the first period.
 
 .. image:: plots/excite_tt.png
 
-The plot comes from the excite bench at tt (schematic, ``make demo`` of
-2026-12-25): start-up and park until RST_N rises at 80 us, then one
-excitation period with trim code 19.
+The plot comes from the excite bench at tt (schematic, the check of
+2026-12-25, drawn by ``make plots``): start-up and park until RST_N rises at
+80 us, then one excitation period with trim code 12.
 
 Trim
 ----
@@ -48,8 +48,13 @@ Start-up
 
 The reference has its own start-up circuit, which releases on a copy of the
 reference current. After a 1 us supply ramp, the sensor current is within
-1% of its final value 31 us after the supply reaches 90% (startup bench,
-tt, schematic, in the check of 2026-12-25).
+1% of its final value 30 us after the supply reaches 90% (startup bench,
+tt, schematic, in the check of 2026-12-25). The plot shows the flip-flops
+powered up at zero, with RST_N tied high: the bridge holds both mirrors on
+COM until the sequencer's third clock edge, and the sensor voltage rises
+once the reference has come up. With a 1 ms ramp at slow the current
+follows the supply up to the ramp's end, so it is within 1% only 105 us
+after the 90% point.
 
 .. image:: plots/startup_tt.png
 
@@ -58,8 +63,9 @@ Limits and figures
 
 The limits and every figure measured so far, with the run that made it, are
 in the results table of the project overview. All figures come from the
-schematic. At tt the whole circuit, sequencer included, puts 19.97 mV
+schematic. At tt the whole circuit, sequencer included, puts 20.10 mV
 peak-to-peak across a 10 kOhm sensor after the trim at 27 C and 1.2 V, and
-takes 5.78 uW from the supply (excite bench, tt, schematic, ``signoff sim``
-of 2026-12-25). At fast the trim range falls short, so the accuracy and
-function rows are missed there.
+takes 11.9 uW from the supply (excite bench, tt, schematic, the check of
+2026-12-25). After one trim the current stays within 2.71% of 1.00 uA from
+-20 to 85 C at every corner (trim bench). The start-up with a 1 ms ramp at
+slow and the reference's spread over mismatch are the rows still missed.

@@ -739,6 +739,37 @@ Crossed corners and brown-out
    is 1.540%, over the 1.5% limit. Both follow from the first cut's
    reference, whose current spreads with a sigma of about 31% over
    mismatch, and are the case for its rebuild.
+Whole circuit with the rebuilt reference
+   The third cut of the reference (sections above) was merged into the
+   whole circuit once its bare-core rows held at every corner. The check
+   of 2026-12-25 on a clean clone (schematic, ``.ci/run``) then met
+   function_corners (0.58, 2.67 and 0.92% at tt, slow and fast, against
+   9.58% at fast before), accuracy (1.10, 2.71 and 0.93%) and drift (1.47,
+   1.81 and 1.56%), with trim codes 12, 13 and 11. All 30 mismatch samples
+   ran and gave 1.14% (mean plus three sigma). Power rose to 11.9 uW,
+   because the core runs at 1.2 uA, and the reversal excursion to 0.158,
+   0.129 and 0.184 mV with the larger buffer capacitor.
+
+   The same check found two faults of benches. The loadreg bench gave
+   200% at slow: its negative sweep reached its operating point only
+   through ngspice's transient fallback, which starts the bridge phases
+   from the pulse sources' first values and not from the altered dc
+   values, so the sweep ran in the wrong polarity. The pulses are now
+   altered with the dc values, and loadreg gives 0.022% at slow
+   (``signoff sim signoff/exciter.toml loadreg --corner slow``). The
+   start-up bench took each polarity's settled value from its last full
+   half, which with the 1 ms ramp lay inside the ramp, so at slow the
+   final half read 1% away from it and the figure ran to the end of the
+   run (154 us). The run now lasts until three halves have passed after
+   the ramp's end, and the step is limited to a thousandth of a slow ramp.
+   The start-up then gives 29.9, 57.6 and 57.6 us with the 1 us ramp, and
+   61.5, 105.0 and 51.0 us with the 1 ms ramp (schematic, ``signoff sim
+   signoff/exciter.toml startup --at ramp_us=R`` at each corner). Slow
+   misses with the 1 ms ramp, because the rebuilt core's current still
+   rises about 1% over the last 10% of the supply there, where MP4 runs
+   short of headroom, and the first cut, with less supply sensitivity,
+   had settled before the clock started. The row stays listed.
+
 Reversal from an operating point in park (open)
    The plan starts the reversal bench from its operating point in park. On
    the analog blocks with the phase lines held in park by kit buffers,

@@ -261,10 +261,13 @@ recorded runs, and the design notes keep their results.
      - Every block bench (trim, ripple, loadreg, refloop, bufloop) finds its
        operating point only through ngspice's transient fallback.
      - major
-     - Operating points that converge by Newton or stepping, with the start-
-       up circuit's state set where needed. Open: on the analog blocks every
-       method ends in NaN (design notes).
-     - signoff's notes on each bench. Not met yet.
+     - Operating points that converge by Newton or stepping, with the
+       start-up circuit's state set where needed. With the rebuilt reference,
+       trim, refloop and bufloop converge by gmin stepping (refloop with
+       nodesets on the core). Open for ripple and loadreg, and for the analog
+       blocks as a whole with every method (design notes).
+     - signoff's notes on each bench: the check of 2026-12-25 notes the
+       fallback for ripple and loadreg only.
    * - 25
      - The reversal bench spent 74% of its points in a 20 MHz pre-count, and
        the excite bench's trim search took 14 minutes.

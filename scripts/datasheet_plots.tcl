@@ -3,8 +3,9 @@
 #
 # Usage: tclsh scripts/datasheet_plots.tcl RUNS
 # RUNS is a spec folder of signoff (for example build/signoff/exciter/spec).
-# Writes doc/plots/trim_tt.png from the trim bench at tt and
-# doc/plots/startup_tt.png from the startup bench at tt with a 1 us ramp.
+# Writes doc/plots/trim_tt.png from the trim bench at tt,
+# doc/plots/startup_tt.png from the startup bench at tt with a 1 us ramp and
+# doc/plots/excite_tt.png from the excite bench at tt.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts waveform.tcl]
 source [file join $root scripts plot.tcl]
@@ -64,5 +65,16 @@ foreach point [waveform::column $table 1] {
 }
 plot::lines [file join $root doc plots startup_tt.png] \
     "Sensor voltage after a 1 us supply ramp, tt 27 C (schematic)" \
+    "time (us)" "v(EXC) - v(COM) (mV)" [list [list "" [plot::thin $sensor 1500]]]
+
+# Plot the whole circuit through one excitation period
+puts "datasheet: excitation"
+set table [waveform::read_table [file join $runs excite tt excite.txt]]
+set sensor {}
+foreach point [waveform::column $table 0] {
+    lappend sensor [list [expr {[lindex $point 0] * 1e6}] [expr {[lindex $point 1] * 1e3}]]
+}
+plot::lines [file join $root doc plots excite_tt.png] \
+    "Sensor voltage, whole circuit, tt 1.2 V 27 C (schematic)" \
     "time (us)" "v(EXC) - v(COM) (mV)" [list [list "" [plot::thin $sensor 1500]]]
 puts "datasheet: plots written to doc/plots"

@@ -39,43 +39,60 @@ and a sink. A make-before-break bridge reverses it through the sensor at
 
 Every figure below comes from the schematic (xschem leaf cells, the Yosys
 netlist of the sequencer and estimated wire loads) simulated in ngspice 45.
-They come from the run of `signoff run signoff/exciter.toml` made by
+They come from the last run of `signoff run signoff/exciter.toml` made by
 `.ci/run` (`make check`) on a clean clone on 2026-12-25. Nothing is drawn or extracted yet, so no
 figure is signed off.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_typical | 19.2 to 20.8 mV | 19.97 mV | | | excite |
-| function_corners | at most 4% | 0.26% | 3.52% | 9.58% | excite |
-| accuracy | at most 4% | 1.75% | 3.53% | 9.57% | trim |
-| drift | at most 2.5% | 1.50% | 3.61% | 4.57% | trim |
+| function_typical | 19.2 to 20.8 mV | 20.10 mV | | | excite |
+| function_corners | at most 4% | 0.58% | 2.67% | 0.92% | excite |
+| accuracy | at most 4% | 1.10% | 2.71% | 0.93% | trim |
+| drift | at most 2.5% | 1.47% | 1.81% | 1.56% | trim |
 | trim_span_down | at least 20% | 22.2% | 22.2% | 22.2% | trim |
 | trim_span_up | at least 20% | 20.8% | 20.8% | 20.8% | trim |
-| trim_step | at most 1.5% | 1.40% | 1.40% | 1.40% | trim |
-| ripple | at most 1% | 0.48% | 0.38% | 0.68% | ripple |
-| reversal_excursion | at most 0.4 mV | 0.107 mV | 0.087 mV | 0.127 mV | reversal, 50 pF on COM |
-| reversal_settling | at most 5 us | 1.81 us | 1.84 us | 1.78 us | reversal, 50 pF on COM |
-| load_regulation | at most 0.5% | | 0.014% | | loadreg |
-| mismatch | at most 2% (mean + 3 sigma) | 1.34% from 27 of 30 samples | | | match |
-| power | at most 30 uW | 5.78 uW | | | excite |
-| startup | at most 100 us | 31.1 us | 40.6 us | 57.3 us | startup, 1 us ramp |
-| reference_loop_margin | at least 45 deg | 157.8 deg | 164.6 deg | 161.3 deg | refloop |
-| buffer_loop_margin | at least 45 deg | 51.0 deg | 52.4 deg | 50.6 deg | bufloop, 50 pF on COM |
+| trim_step | at most 1.5% | 1.39% | 1.39% | 1.40% | trim |
+| ripple | at most 1% | 0.44% | 0.44% | 0.44% | ripple |
+| reversal_excursion | at most 0.4 mV | 0.158 mV | 0.129 mV | 0.184 mV | reversal, 50 pF on COM |
+| reversal_settling | at most 5 us | 1.82 us | 1.83 us | 1.83 us | reversal, 50 pF on COM |
+| load_regulation | at most 0.5% | | 0.022% | | loadreg |
+| mismatch | at most 2% (mean + 3 sigma) | 1.14% over 30 samples | | | match |
+| power | at most 30 uW | 11.9 uW | | | excite |
+| startup, 1 us ramp | at most 100 us | 29.9 us | 57.6 us | 57.6 us | startup |
+| startup, 1 ms ramp | at most 100 us | 61.5 us | 105.0 us | 51.0 us | startup |
+| reference_loop_margin | at least 45 deg | 61.7 deg | 52.3 deg | 69.8 deg | refloop |
+| buffer_loop_margin | at least 45 deg | 59.2 deg | 61.0 deg | 57.5 deg | bufloop, 50 pF on COM |
+
+The project's own rows hold the reference core to its budget and the
+bridge to its interlock:
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| reference_drift | at most 1.5% | 1.44% | 1.55% | 1.49% | refcore |
+| reference_spread | at most 1.5% (sigma over mean) | 2.22% over 30 samples | | | refcore |
+| reference_crossed_hv_slow | 0.84 to 1.26 | 1.038 | | | refcross |
+| reference_crossed_hv_fast | 0.84 to 1.26 | 0.957 | | | refcross |
+| reference_gate_current | at most 0.3% | | | 0.12% | refcore |
+| reference_vx_current | at most 0.3% | | | 0.005% | refcore |
+| reference_start_time | at most 50 us | 19.6 us | 15.6 us | 20.3 us | refstart |
+| reference_start_current | at least 100 nA | 119.7 nA | 114.3 nA | 120.7 nA | refstart |
+| bridge_interlock_source | at most 50 mV | 4.7 mV | 7.2 mV | 3.9 mV | interlock |
+| bridge_interlock_sink | at most 50 mV | 7.0 mV | 10.6 mV | 5.9 mV | interlock |
 
 The excite bench searches the trim code on the analog blocks alone at 27 C
 and 1.2 V, then runs the whole circuit with that code, sequencer included,
-from park through one excitation period. It picks code 19 at tt, 8 at slow
-and 31 at fast, where the top of the range still leaves the current 5.5% low
-at 27 C. The settled sensor voltage at tt is +9.993 mV and -9.974 mV, and
-the supply power includes the sequencer clocked at 1 MHz.
+from park through one excitation period. It picks code 12 at tt, 13 at slow
+and 11 at fast. The settled sensor voltage at tt is +10.058 mV and
+-10.040 mV, and the supply power includes the sequencer clocked at 1 MHz.
+The reversal and startup benches run the sequencer's logic in Icarus, and
+the startup bench powers its flip-flops up at zero, with both switches of
+each mirror open, so that the bridge's interlock acts in every run.
 
-With a 1 ms supply ramp the current is already within 1% when the supply
-reaches 90%, so the startup figure is 0 us at every corner. Three of the
-thirty mismatch samples stop with "timestep too small" where the start-up
-circuit switches the core on, so signoff gives the mismatch row no figure.
-The 1.34% above is the mean plus three sigma of the values that the other
-27 samples printed in that run (sample standard deviation, worst 1.16%). The design notes keep what was tried, and
-every open row is listed in `signoff/pending`.
+The startup row misses at slow with the 1 ms ramp, because the reference's
+current still rises about 1% over the last 10% of the supply there, and
+the reference's spread over mismatch is over its budget of 1.5%. The design
+notes keep what was tried, and every open row is listed in
+`signoff/pending`.
 
 ## Using it
 
@@ -97,29 +114,33 @@ the IP with RST_N held low through the supply ramp.
 
 ## CPU time of each bench
 
-Wall time of each run in the `.ci/run` of 2026-12-25 on a clean clone, one
-ngspice thread each, eight runs at a time on eight cores. The whole check
-took 23.2 minutes and about 176 minutes of CPU. The excite runs set that
-time, because each clocks the transistor-level sequencer through 104 edges.
+Wall time of each run in the last `.ci/run` of 2026-12-25 on a clean clone,
+one ngspice thread each, eight runs at a time on eight cores. The whole
+check took 29.4 minutes and about 200 minutes of CPU, against an aim of 30
+minutes. The excite runs and the start-up runs with the 1 ms ramp set that
+time.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| refloop | 2 s | 6 s | 5 s |
-| bufloop, 1 pF and 50 pF | 2.9 and 2.9 min | 2.8 and 2.7 min | 30 and 30 s |
-| match | 0.9 to 1.9 min a sample, 42 min in all | | |
-| trim | 3.9 min | 3.9 min | 4.2 min |
-| ripple | 2.4 min | 2.4 min | 1.6 min |
-| startup, 1 us and 1 ms ramps | 54 s and 4.3 min | 54 s and 4.7 min | 48 s and 3.2 min |
-| loadreg | | 1.3 min | |
-| reversal | 10.7 min | 12.1 min | 10.2 min |
-| excite | 17.6 min | 18.5 min | 18.4 min |
+| refcore, refcross, refloop | 3 to 10 s, 30 samples of refcore 2 to 6 s each | | |
+| refstart | 2.5 min | 2.4 min | 2.6 min |
+| bufloop, 1 pF and 50 pF | 18 and 17 s | 15 and 17 s | 17 and 18 s |
+| interlock | 1.7 min | 1.7 min | 1.7 min |
+| match | 1.0 to 1.5 min a sample, 37 min in all | | |
+| trim | 2.8 min | 2.9 min | 3.1 min |
+| ripple | 1.5 min | 2.3 min | 1.1 min |
+| startup, 1 us and 1 ms ramps | 6.2 and 9.4 min | 6.4 and 10.4 min | 6.3 and 9.3 min |
+| loadreg | | 2.3 min | |
+| reversal | 10.7 min | 11.8 min | 10.9 min |
+| excite | 16.3 min | 16.7 min | 16.5 min |
 
-The reversal bench runs the sequencer's logic in Icarus and its phase lines
-through kit buffers. The same bench with the sequencer's transistor netlist
-(`reversal_transistor`, outside CI) takes 44 to 46 minutes a corner and
-gives the same figures within 0.011 mV and 0.010 us (design notes). `make
-reversal-compare` runs both benches at the three corners and both COM
-loads.
+The planted fault reruns the interlock bench at every corner, 2.1 minutes
+in all. The reversal and startup benches run the sequencer's logic in
+Icarus and its phase lines through kit buffers. The reversal bench with the
+sequencer's transistor netlist (`reversal_transistor`, outside CI) takes 44
+to 46 minutes a corner and gave the same figures within 0.011 mV and 0.010
+us (design notes). `make reversal-compare` runs both benches at the three
+corners and both COM loads.
 
 ## Layout
 
