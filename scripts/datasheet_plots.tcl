@@ -56,25 +56,21 @@ plot::lines [file join $root doc plots trim_tt.png] \
     "Sensor current against trim code, tt 1.2 V 27 C (schematic)" \
     "trim code" "current (uA)" [list [list "I+" $positive] [list "I-" $negative]]
 
-# Plot the sensor voltage through start-up
-puts "datasheet: start-up"
-set table [waveform::read_table [file join $runs startup tt_ramp_us_1 startup.txt]]
-set sensor {}
-foreach point [waveform::column $table 1] {
-    lappend sensor [list [expr {[lindex $point 0] * 1e6}] [expr {[lindex $point 1] * 1e3}]]
+# Plot a sensor voltage column of a waveform in mV against us
+proc sensor_plot {path column image title} {
+    global root
+    set sensor {}
+    foreach point [waveform::column [waveform::read_table $path] $column] {
+        lappend sensor [list [expr {[lindex $point 0] * 1e6}] [expr {[lindex $point 1] * 1e3}]]
+    }
+    plot::lines [file join $root doc plots $image] $title \
+        "time (us)" "v(EXC) - v(COM) (mV)" [list [list "" [plot::thin $sensor 1500]]]
 }
-plot::lines [file join $root doc plots startup_tt.png] \
-    "Sensor voltage after a 1 us supply ramp, tt 27 C (schematic)" \
-    "time (us)" "v(EXC) - v(COM) (mV)" [list [list "" [plot::thin $sensor 1500]]]
 
-# Plot the whole circuit through one excitation period
+puts "datasheet: start-up"
+sensor_plot [file join $runs startup tt_ramp_us_1 startup.txt] 1 startup_tt.png \
+    "Sensor voltage after a 1 us supply ramp, tt 27 C (schematic)"
 puts "datasheet: excitation"
-set table [waveform::read_table [file join $runs excite tt excite.txt]]
-set sensor {}
-foreach point [waveform::column $table 0] {
-    lappend sensor [list [expr {[lindex $point 0] * 1e6}] [expr {[lindex $point 1] * 1e3}]]
-}
-plot::lines [file join $root doc plots excite_tt.png] \
-    "Sensor voltage, whole circuit, tt 1.2 V 27 C (schematic)" \
-    "time (us)" "v(EXC) - v(COM) (mV)" [list [list "" [plot::thin $sensor 1500]]]
+sensor_plot [file join $runs excite tt excite.txt] 0 excite_tt.png \
+    "Sensor voltage, whole circuit, tt 1.2 V 27 C (schematic)"
 puts "datasheet: plots written to doc/plots"
