@@ -108,8 +108,10 @@ run that ends in SIGNOFF PASS is signed off.
 
 `make plots` draws the datasheet's plots from the last check, `make
 reversal-compare` compares the co-simulated reversal bench with the
-transistor-level one and the two COM loads, and `make startup-reset` starts
-the IP with RST_N held low through the supply ramp.
+transistor-level one and the two COM loads, `make startup-reset` starts
+the IP with RST_N held low through the supply ramp, and `make crossings`
+runs the crossed corners, a brown-out at slow and fast, loadreg at fast and
+the trim over the 30 mismatch samples, outside CI.
 `.ci/run` installs the packages and calls `make check`.
 
 ## CPU time of each bench
