@@ -54,7 +54,7 @@ powered up at zero, with RST_N tied high: the bridge holds both mirrors on
 COM until the sequencer's third clock edge, and the sensor voltage rises
 once the reference has come up. With a 1 ms ramp at slow the current
 follows the supply up to the ramp's end, so it is within 1% only 105 us
-after the 90% point.
+after the 90% point (startup bench, slow, schematic, the same check).
 
 .. image:: plots/startup_tt.png
 

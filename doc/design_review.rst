@@ -8,7 +8,9 @@ first whole circuit and of the revised plan.
 
 Where the covering test is a row of the sign-off configuration, the row is
 named as it stands in the limits. Runs outside CI are make targets or
-recorded runs, and the design notes keep their results.
+recorded runs, and the design notes keep their results. Every figure in the
+table comes from a schematic simulation in ngspice, and the design notes
+name the run that made it.
 
 .. list-table::
    :header-rows: 1
