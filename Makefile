@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist seq demo plots test check clean schematics reversal-compare startup-reset crossings
+.PHONY: all netlist layout seq demo plots test check clean schematics reversal-compare startup-reset crossings
 
 all: netlist seq
 
@@ -29,6 +29,17 @@ build/cells/%.spice: cells/%.sch
 	    -o $(CURDIR)/build/cells -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q '^\*\*.subckt' $@ || { echo "$@ is not a subcircuit"; exit 1; }
+
+# Draw the cells that have a layout script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
 
 # Type out the generated schematics again
 schematics:

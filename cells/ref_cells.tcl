@@ -58,11 +58,6 @@ newrow
 cmim CC 45e-6 45e-6 VG ZERO "Miller capacitor from VG to VY, 3.0 pF, in the core so that the OTA meets VG at its output alone and the loop can be broken there"
 cmim CB 16e-6 16e-6 VG VX "balance capacitor from VG to VX, cancels the Miller current into VY while VDD ramps"
 mos lv_pmos MZ 1u 10u VY VSS ZERO ZERO "zero nuller, one 1/10 triode pMOS, gate on VSS so that the overdrive does not follow VDD, well on its source"
-newrow
-wireload CW1 5f VX "wire load"
-wireload CW2 5f VY "wire load"
-wireload CW3 5f VS "wire load"
-wireload CW4 5f VH "wire load"
 finish [file join $folder exc_refcore.sch]
 
 # Write the reference OTA
