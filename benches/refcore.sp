@@ -7,65 +7,84 @@ Xota VDD VSS VX VY VG exc_refota
 Xstart VDD VSS VG VX exc_startup
 vmeter IR LOAD 0
 XLOAD LOAD LOAD VSS VSS sg13_lv_nmos w=1u l=10u ng=1 m=1
+* Replicas of the core's units on copies of the core's own nodes. The extracted core
+* numbers its devices afresh, so the bench takes device currents from these instead.
+ecvdd CVDD 0 VDD 0 1
+ecvg CVG 0 VG 0 1
+ecvx CVX 0 VX 0 1
+ecvs CVS 0 xcore.vs 0 1
+ecvh CVH 0 xcore.vh 0 1
+XRMP1 CVX CVG CVDD CVDD sg13_lv_pmos w=2u l=8u ng=1 m=1
+XRM1 CVX CVX 0 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
+ec3n1 C3N1 0 xcore.m3_n1 0 1
+ec3n2 C3N2 0 xcore.m3_n2 0 1
+ec3n3 C3N3 0 xcore.m3_n3 0 1
+ec3n4 C3N4 0 xcore.m3_n4 0 1
+ec3n5 C3N5 0 xcore.m3_n5 0 1
+ec4n1 C4N1 0 xcore.m4_n1 0 1
+ec4n2 C4N2 0 xcore.m4_n2 0 1
+ec4n3 C4N3 0 xcore.m4_n3 0 1
+ec4n4 C4N4 0 xcore.m4_n4 0 1
+ec4n5 C4N5 0 xcore.m4_n5 0 1
+ec4n6 C4N6 0 xcore.m4_n6 0 1
+ec4n7 C4N7 0 xcore.m4_n7 0 1
+ec4n8 C4N8 0 xcore.m4_n8 0 1
+ec4n9 C4N9 0 xcore.m4_n9 0 1
+XRM3_1 CVS CVH C3N1 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM3_2 C3N1 CVH C3N2 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM3_3 C3N2 CVH C3N3 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM3_4 C3N3 CVH C3N4 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM3_5 C3N4 CVH C3N5 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM3_6 C3N5 CVH 0 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM4_1 CVH CVH C4N1 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM4_2 C4N1 CVH C4N2 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM4_3 C4N2 CVH C4N3 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM4_4 C4N3 CVH C4N4 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM4_5 C4N4 CVH C4N5 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM4_6 C4N5 CVH C4N6 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM4_7 C4N6 CVH C4N7 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM4_8 C4N7 CVH C4N8 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM4_9 C4N8 CVH C4N9 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XRM4_10 C4N9 CVH 0 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vmeter) v(vx) v(vy) v(vg) v(xcore.vs) v(xcore.vh) v(xstart.n)
-save @n.xcore.xm3_1.nsg13_lv_nmos[ids]
-save @n.xcore.xmp1_1.nsg13_lv_pmos[ids] @n.xcore.xmp1_2.nsg13_lv_pmos[ids] @n.xcore.xmp1_3.nsg13_lv_pmos[ids] @n.xcore.xmp1_4.nsg13_lv_pmos[ids] @n.xcore.xmp1_5.nsg13_lv_pmos[ids] @n.xcore.xmp1_6.nsg13_lv_pmos[ids] @n.xcore.xmp1_7.nsg13_lv_pmos[ids] @n.xcore.xmp1_8.nsg13_lv_pmos[ids] @n.xcore.xmp1_9.nsg13_lv_pmos[ids] @n.xcore.xmp1_10.nsg13_lv_pmos[ids]
-save @n.xcore.xm1_1.nsg13_hv_nmos[ids] @n.xcore.xm1_2.nsg13_hv_nmos[ids] @n.xcore.xm1_3.nsg13_hv_nmos[ids] @n.xcore.xm1_4.nsg13_hv_nmos[ids] @n.xcore.xm1_5.nsg13_hv_nmos[ids] @n.xcore.xm1_6.nsg13_hv_nmos[ids] @n.xcore.xm1_7.nsg13_hv_nmos[ids] @n.xcore.xm1_8.nsg13_hv_nmos[ids]
-save @n.xcore.xm3_1.nsg13_lv_nmos[ige] @n.xcore.xm3_2.nsg13_lv_nmos[ige] @n.xcore.xm3_3.nsg13_lv_nmos[ige] @n.xcore.xm3_4.nsg13_lv_nmos[ige] @n.xcore.xm3_5.nsg13_lv_nmos[ige] @n.xcore.xm3_6.nsg13_lv_nmos[ige]
-save @n.xcore.xm4_1.nsg13_lv_nmos[ige] @n.xcore.xm4_2.nsg13_lv_nmos[ige] @n.xcore.xm4_3.nsg13_lv_nmos[ige] @n.xcore.xm4_4.nsg13_lv_nmos[ige] @n.xcore.xm4_5.nsg13_lv_nmos[ige] @n.xcore.xm4_6.nsg13_lv_nmos[ige] @n.xcore.xm4_7.nsg13_lv_nmos[ige] @n.xcore.xm4_8.nsg13_lv_nmos[ige] @n.xcore.xm4_9.nsg13_lv_nmos[ige] @n.xcore.xm4_10.nsg13_lv_nmos[ige]
+save @n.xrm3_1.nsg13_lv_nmos[ids] @n.xrmp1.nsg13_lv_pmos[ids] @n.xrm1.nsg13_hv_nmos[ids]
+save @n.xrm3_1.nsg13_lv_nmos[ige] @n.xrm3_2.nsg13_lv_nmos[ige] @n.xrm3_3.nsg13_lv_nmos[ige] @n.xrm3_4.nsg13_lv_nmos[ige] @n.xrm3_5.nsg13_lv_nmos[ige] @n.xrm3_6.nsg13_lv_nmos[ige]
+save @n.xrm4_1.nsg13_lv_nmos[ige] @n.xrm4_2.nsg13_lv_nmos[ige] @n.xrm4_3.nsg13_lv_nmos[ige] @n.xrm4_4.nsg13_lv_nmos[ige] @n.xrm4_5.nsg13_lv_nmos[ige] @n.xrm4_6.nsg13_lv_nmos[ige] @n.xrm4_7.nsg13_lv_nmos[ige] @n.xrm4_8.nsg13_lv_nmos[ige] @n.xrm4_9.nsg13_lv_nmos[ige] @n.xrm4_10.nsg13_lv_nmos[ige]
 
 * Sweep from hot to cold in 1 K steps. Each point starts from the last one, and the hot end finds
 * the operating point without nodesets, which throw Newton into the zero-current state here.
 echo "sweeping 85 C down to -20 C"
 dc temp 85 -20 -1
 let ir = i(vmeter)
-let itd = @n.xcore.xm3_1.nsg13_lv_nmos[ids]
+let itd = @n.xrm3_1.nsg13_lv_nmos[ids]
 let vs = v(xcore.vs)
 let conductance = itd/vs
 
-* Sum the core current in MP1 and the channel current of M1
-let core = 0*ir
-let core = core + @n.xcore.xmp1_1.nsg13_lv_pmos[ids]
-let core = core + @n.xcore.xmp1_2.nsg13_lv_pmos[ids]
-let core = core + @n.xcore.xmp1_3.nsg13_lv_pmos[ids]
-let core = core + @n.xcore.xmp1_4.nsg13_lv_pmos[ids]
-let core = core + @n.xcore.xmp1_5.nsg13_lv_pmos[ids]
-let core = core + @n.xcore.xmp1_6.nsg13_lv_pmos[ids]
-let core = core + @n.xcore.xmp1_7.nsg13_lv_pmos[ids]
-let core = core + @n.xcore.xmp1_8.nsg13_lv_pmos[ids]
-let core = core + @n.xcore.xmp1_9.nsg13_lv_pmos[ids]
-let core = core + @n.xcore.xmp1_10.nsg13_lv_pmos[ids]
-let drain_vx = 0*ir
-let drain_vx = drain_vx + @n.xcore.xm1_1.nsg13_hv_nmos[ids]
-let drain_vx = drain_vx + @n.xcore.xm1_2.nsg13_hv_nmos[ids]
-let drain_vx = drain_vx + @n.xcore.xm1_3.nsg13_hv_nmos[ids]
-let drain_vx = drain_vx + @n.xcore.xm1_4.nsg13_hv_nmos[ids]
-let drain_vx = drain_vx + @n.xcore.xm1_5.nsg13_hv_nmos[ids]
-let drain_vx = drain_vx + @n.xcore.xm1_6.nsg13_hv_nmos[ids]
-let drain_vx = drain_vx + @n.xcore.xm1_7.nsg13_hv_nmos[ids]
-let drain_vx = drain_vx + @n.xcore.xm1_8.nsg13_hv_nmos[ids]
+* Scale the replicas of one MP1 unit and one M1 unit to the core current and M1's channel
+let core = 10*@n.xrmp1.nsg13_lv_pmos[ids]
+let drain_vx = 8*@n.xrm1.nsg13_hv_nmos[ids]
 
-* Sum the gate currents of M3 and M4, which VH supplies
+* Sum the gate currents of the M3 and M4 replicas, which VH supplies in the core
 let gate_vh = 0*ir
-let gate_vh = gate_vh + @n.xcore.xm3_1.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm3_2.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm3_3.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm3_4.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm3_5.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm3_6.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm4_1.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm4_2.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm4_3.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm4_4.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm4_5.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm4_6.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm4_7.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm4_8.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm4_9.nsg13_lv_nmos[ige]
-let gate_vh = gate_vh + @n.xcore.xm4_10.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm3_1.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm3_2.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm3_3.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm3_4.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm3_5.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm3_6.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm4_1.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm4_2.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm4_3.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm4_4.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm4_5.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm4_6.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm4_7.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm4_8.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm4_9.nsg13_lv_nmos[ige]
+let gate_vh = gate_vh + @n.xrm4_10.nsg13_lv_nmos[ige]
 let core = abs(core)
 let leak_vx = core - drain_vx
 
