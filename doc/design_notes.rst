@@ -796,3 +796,83 @@ Mismatch samples stop in their supply ramp (open)
    1.16%; schematic, ``signoff sim signoff/exciter.toml match --samples
    30``). That the start-up's release depends on the time step is a fault
    of the start-up circuit, which is redesigned with the reference.
+
+Reference core layout
+---------------------
+
+``layout/exc_refcore.tcl`` draws exc_refcore with the kit's device
+generators (``make layout``). M1 and M2 share one array of 8 by 17 hv units
+inside a row of dummies, with M1's eight units placed symmetrically about
+the centre in both directions. The pMOS mirror is a 5 by 9 array inside a
+row of dummies, in which every device takes mirrored pairs of places, so
+that all four centroids fall on the centre and MP1 and MP2 alternate. M3
+and M4 sit in one line of 16 segments with a dummy at each end. Each row is
+wired to a channel above it, which holds a substrate or well tap, and every
+net that leaves a block runs to its own vertical Metal3 line on the left,
+where the ports are labelled. The top plates of CB and CC are joined on
+TopMetal2, so no TopMetal1 crosses a MIM edge. The script prints the
+farthest point of N+ from a substrate tie (6.07 um against the 20 um of
+LU.b) and the space beside each wide line it drew.
+``signoff run signoff/exciter_core.toml`` passes DRC, LVS and extraction,
+with 33,884 um2 and 2.13 pF of wiring, most of it the plates of CB and CC.
+The mirror also drew and passed LVS with MP3 as three branches of three in
+series (``mp3_branches`` and ``mp3_series`` at the top of the script), on
+a schematic changed for that check alone.
+
+The layout in ``doc/plots/exc_refcore_layout.png`` was rendered by KLayout
+from the GDS that ``signoff extract`` writes. Magic's PNM plot in batch
+takes its colours from the display styles, which load only with a display,
+and drew nothing but the n-well outlines.
+
+CC larger than the MIM generator allows
+   The kit's cap_cmim generator limits W and L to 30 um and quietly draws a
+   30 um capacitor for CC's 45 um. The deck's limit is 5625 um2 per MIM, so
+   the script passes ``wmax 0 lmax 0`` to the generator, which then draws
+   45 um.
+
+M1.c1 at the tap corners
+   The first rings were four tap strips whose contacts ran into the corners
+   with Metal1 flush with their ends. The rings now come from the kit's
+   ring procedure, which stops the contacts 0.3 um short of the corners, and
+   the tap strips in the channels take 0.05 um of Metal1 past their ends.
+
+M2.d at the M3 and M4 segments
+   The drain and source columns of a 0.5 um wide segment hold less than
+   0.144 um2 of Metal2 together with the via pad to Metal3. Each column of
+   such a device gets a Metal2 pad of 0.5 by 0.34 um on its outer side, and
+   the segment pitch grew to 2.4 um to leave room for it.
+
+M3.d on the IR line
+   IR meets its Metal3 line at one via, which left a 0.3 um square. Every
+   line is now at least 2 um long.
+
+Device probes on the extracted core
+   Magic numbers the extracted devices X0, X1 and so on, so the refcore
+   bench's probes such as ``@n.xcore.xm3_1.nsg13_lv_nmos[ige]`` found no
+   device. The bench now takes device currents from replicas of one MP1
+   unit, one M1 unit and the sixteen M3 and M4 segments, driven by voltage
+   copies of the core's own nodes (VDD, VG, VX, VS, VH and the inner nodes of
+   the stacks, which the extracted netlist names as the schematic does).
+   The replicas give the same figures on both netlists. Under mismatch
+   samples each replica draws its own sample, so core_na and the two leak
+   figures are then estimates, while ir_na and the drift are not affected.
+
+   =========================  ==========  ============
+   refcore at tt              Schematic   Extracted
+   =========================  ==========  ============
+   ir_na                      119.69      119.69
+   core_na                    1192.4      1192.4
+   drift_pct                  1.4367      1.4366
+   vh_leak_pct                0.044592    0.044592
+   vx_leak_pct                0.0046804   0.0045821
+   =========================  ==========  ============
+
+   The runs are ``signoff sim signoff/exciter.toml refcore --corner tt
+   --samples 0``, with ``--schematic`` for the first column. The device
+   probes that the bench used before gave the same schematic figures to
+   five digits.
+
+One-point temperature sweep
+   The ideal-amplifier bench first read its results as ``v(vx)[0]`` after
+   ``dc temp 27 27 1``. A one-point sweep leaves scalars, which ngspice
+   refuses to index, so the bench reads them without an index.

@@ -515,6 +515,10 @@ foreach shape $cuts {
   paint $layer
 }
 
+# Count the plates of CB and CC in the wide-metal report
+rect metal5 $cb1 $cb2 $cb3 $cb4 VX
+rect metal5 $cc1 $cc2 $cc3 $cc4 ZERO
+
 # Label the ports and the probed nets on their spines
 set index 0
 foreach net [concat $ports $probes] {
