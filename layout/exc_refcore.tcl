@@ -142,7 +142,7 @@ proc block {name type size gap kind ringnet well x0 y0 rows} {
 
   # Measure the device once
   setbox 0 0 0 0
-  set probe [magic::gencell sg13g2::$type ${name}_size {*}$size]
+  magic::gencell sg13g2::$type ${name}_size {*}$size
   select cell ${name}_size
   lassign [select bbox] bx1 by1 bx2 by2
   delete
@@ -170,7 +170,6 @@ proc block {name type size gap kind ringnet well x0 y0 rows} {
   }
 
   set y [expr {$y0 + 1.0}]
-  set channels {}
   set trunk_y {}
   foreach row $rows {
     # Place the row
@@ -259,7 +258,6 @@ proc block {name type size gap kind ringnet well x0 y0 rows} {
 
     # Tap the channel
     tap $kind $x0 [expr {$c0 + 0.1}] $xr [expr {$c0 + 0.26}] $ringnet
-    lappend channels $c0
     set y [expr {$c0 + 0.35 + ($count - 1) * $track_pitch + 0.15 + 0.6}]
   }
 
@@ -412,52 +410,14 @@ for {set k 0} {$k < $end_dummies} {incr k} {
 puts "placing M3 ($m3 segments) and M4 ($m4 segments) in one line"
 lassign [block lv sg13_lv_nmos $segment 0.72 p VSS "" $x0 [expr {$top + 4.0}] [list $row]] right top
 
-# Output copy and mirror, drawn last so that their counts follow the schematic
-set mp3_units [expr {$mp3_branches * $mp3_series}]
-set total [expr {$mp1_units + $mp2_units + $mp3_units + $mp4_units}]
-set pmos_columns [expr {int(ceil(double($total + 1 - $total % 2) / $pmos_rows))}]
-if {$pmos_columns % 2 == 0} {incr pmos_columns}
-set grid [centroid $pmos_rows $pmos_columns \
-    [dict create MP1 $mp1_units MP2 $mp2_units MP4 $mp4_units MP3 $mp3_units]]
-set count [dict create MP1 0 MP2 0 MP3 0 MP4 0 DUMMY 0]
-set rows {}
-for {set r -1} {$r <= $pmos_rows} {incr r} {
-  set row {}
-  for {set c -1} {$c <= $pmos_columns} {incr c} {
-    if {$r < 0 || $r == $pmos_rows || $c < 0 || $c == $pmos_columns} {
-      set kind DUMMY
-    } else {
-      set kind [lindex $grid [expr {$r * $pmos_columns + $c}]]
-    }
-    dict incr count $kind
-    set n [dict get $count $kind]
-    switch $kind {
-      MP1 {lappend row [list MP1_$n VX VG VDD]}
-      MP2 {lappend row [list MP2_$n VY VG VDD]}
-      MP4 {lappend row [list MP4_$n VH VG VDD]}
-      MP3 {
-        set branch [expr {($n - 1) / $mp3_series + 1}]
-        set step [expr {($n - 1) % $mp3_series + 1}]
-        set source [expr {$step == 1 ? "VDD" : "MP3_B${branch}_[expr {$step - 1}]"}]
-        set drain [expr {$step == $mp3_series ? "IR" : "MP3_B${branch}_$step"}]
-        lappend row [list MP3_$n $drain VG $source]
-      }
-      DUMMY {lappend row [list DP_$n VDD VDD VDD]}
-    }
-  }
-  lappend rows $row
-}
-puts "placing MP1 to MP4 ([dict get $count MP1], [dict get $count MP2], [dict get $count MP3], [dict get $count MP4] units) on $pmos_rows x $pmos_columns with [dict get $count DUMMY] dummies"
-lassign [block pmos sg13_lv_pmos $punit 1.0 n VDD VDD $x0 [expr {$top + 5.0}] $rows] right top
-
 # MZ in its own well on ZERO
-lassign [block mz sg13_lv_pmos $zunit 1.0 n ZERO ZERO $x0 [expr {$top + 8.0}] \
+set base [expr {$top + 6.0}]
+lassign [block mz sg13_lv_pmos $zunit 1.0 n ZERO ZERO $x0 $base \
     [list [list [list MZ VY VSS ZERO]]]] mz_right mz_top
-set base [expr {$top + 8.0}]
 
 # CB and CC side by side, top plates joined on TopMetal2
 set cc_x [expr {$mz_right + 10.0 + 16 + 1.2 + 6.0}]
-setbox $cc_x $base $cc_x $base
+setbox $cc_x [expr {$base + 3.0}] $cc_x [expr {$base + 3.0}]
 magic::gencell sg13g2::cap_cmim CC w 45 l 45 wmax 0 lmax 0
 select cell CC
 lassign [select bbox] cc1 cc2 cc3 cc4
@@ -494,7 +454,45 @@ foreach {net x1 y1} [list VX $cb1 $cb2 ZERO $cc1 $cc2] {
   spine_point $net [expr {$y1 - 2.1}]
 }
 set top [expr {max($cc4, $mz_top)}]
-set right [expr {max($right, $cc3)}]
+
+
+# Output copy and mirror, drawn last so that their counts follow the schematic
+set mp3_units [expr {$mp3_branches * $mp3_series}]
+set total [expr {$mp1_units + $mp2_units + $mp3_units + $mp4_units}]
+set pmos_columns [expr {int(ceil(double($total + 1 - $total % 2) / $pmos_rows))}]
+if {$pmos_columns % 2 == 0} {incr pmos_columns}
+set grid [centroid $pmos_rows $pmos_columns \
+    [dict create MP1 $mp1_units MP2 $mp2_units MP4 $mp4_units MP3 $mp3_units]]
+set count [dict create MP1 0 MP2 0 MP3 0 MP4 0 DUMMY 0]
+set rows {}
+for {set r -1} {$r <= $pmos_rows} {incr r} {
+  set row {}
+  for {set c -1} {$c <= $pmos_columns} {incr c} {
+    if {$r < 0 || $r == $pmos_rows || $c < 0 || $c == $pmos_columns} {
+      set kind DUMMY
+    } else {
+      set kind [lindex $grid [expr {$r * $pmos_columns + $c}]]
+    }
+    dict incr count $kind
+    set n [dict get $count $kind]
+    switch $kind {
+      MP1 {lappend row [list MP1_$n VX VG VDD]}
+      MP2 {lappend row [list MP2_$n VY VG VDD]}
+      MP4 {lappend row [list MP4_$n VH VG VDD]}
+      MP3 {
+        set branch [expr {($n - 1) / $mp3_series + 1}]
+        set step [expr {($n - 1) % $mp3_series + 1}]
+        set source [expr {$step == 1 ? "VDD" : "MP3_B${branch}_[expr {$step - 1}]"}]
+        set drain [expr {$step == $mp3_series ? "IR" : "MP3_B${branch}_$step"}]
+        lappend row [list MP3_$n $drain VG $source]
+      }
+      DUMMY {lappend row [list DP_$n VDD VDD VDD]}
+    }
+  }
+  lappend rows $row
+}
+puts "placing MP1 to MP4 ([dict get $count MP1], [dict get $count MP2], [dict get $count MP3], [dict get $count MP4] units) on $pmos_rows x $pmos_columns with [dict get $count DUMMY] dummies"
+lassign [block pmos sg13_lv_pmos $punit 1.0 n VDD VDD $x0 [expr {$top + 6.0}] $rows] right top
 
 # Spines
 foreach net $spine_order {
@@ -593,6 +591,7 @@ foreach shape $shapes {
 puts "wide lines: $wide_count"
 
 # Save the cell and its devices
+catch {cellname delete (UNNAMED)}
 select top cell
 lassign [select bbox] ax1 ay1 ax2 ay2
 puts [format "%s: %.2f x %.2f um, %.0f um2" $cell [expr {$ax2 - $ax1}] [expr {$ay2 - $ay1}] \
