@@ -804,21 +804,22 @@ Reference core layout
 generators (``make layout``). M1 and M2 share one array of 8 by 17 hv units
 inside a row of dummies, with M1's eight units placed symmetrically about
 the centre in both directions. The pMOS mirror is a 5 by 9 array inside a
-row of dummies, drawn last and on top, so that it can grow with MP3. MP3's single unit takes the centre and every other device
-takes places in mirrored pairs, so that all four centroids fall on the
-centre, and MP1 and MP2 alternate along the rows. M3
-and M4 sit in one line of 16 segments with a dummy at each end. Each row is
-wired to a channel above it, which holds a substrate or well tap, and every
-net that leaves a block runs to its own vertical Metal3 line on the left,
-where the ports are labelled. The top plates of CB and CC are joined on
-TopMetal2, so no TopMetal1 crosses a MIM edge. The script prints the
-farthest point of N+ from a substrate tie (6.07 um against the 20 um of
-LU.b) and the space beside each wide line it drew.
+row of dummies, drawn last and on top, so that it can grow with MP3. MP3's
+single unit takes the centre and every other device takes places in mirrored
+pairs, so that all four centroids fall on the centre, and MP1 and MP2
+alternate along the rows. M3 and M4 sit in one line of 16 segments with a
+dummy at each end. Each row is wired to a channel above it, which holds a
+substrate or well tap, and every net that leaves a block runs to its own
+vertical Metal3 line on the left, where the ports are labelled. The top
+plates of CB and CC are joined on TopMetal2, so no TopMetal1 crosses a MIM
+edge. The script prints the farthest point of N+ from a substrate tie (6.07
+um against the 20 um of LU.b) and the space beside each wide line it drew.
 ``signoff run signoff/exciter_core.toml`` passes DRC, LVS and extraction,
-with 34,272 um2 and 2.14 pF of wiring, most of it the plates of CB and CC.
+with 34,272 um2 and 2.14 pF of wiring, of which 0.80 pF lies between VX
+and VSS.
 The mirror also drew and passed LVS with MP3 as three branches of three in
-series (``mp3_branches`` and ``mp3_series`` at the top of the script), on
-a schematic changed for that check alone.
+series (``mp3_branches`` and ``mp3_series`` at the top of the script), on a
+schematic changed for that check alone.
 
 The layout in ``doc/plots/exc_refcore_layout.png`` was rendered by KLayout
 from the GDS that ``signoff extract`` writes. Magic's PNM plot in batch
