@@ -816,7 +816,9 @@ edge. The script prints the farthest point of N+ from a substrate tie (6.07
 um against the 20 um of LU.b) and the space beside each wide line it drew.
 ``signoff run signoff/exciter_core.toml`` passes DRC, LVS and extraction,
 with 34,272 um2 and 2.14 pF of wiring, of which 0.80 pF lies between VX
-and VSS.
+and VSS. With the extracted core and the OTA and start-up still from their
+schematics, the refloop bench gives a phase margin of 59.3 deg at tt
+(``signoff sim signoff/exciter.toml refloop --corner tt --samples 0``).
 The mirror also drew and passed LVS with MP3 as three branches of three in
 series (``mp3_branches`` and ``mp3_series`` at the top of the script), on a
 schematic changed for that check alone.
