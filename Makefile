@@ -17,7 +17,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 .PHONY: all netlist layout seq demo plots test check clean schematics reversal-compare startup-reset crossings
 
-all: netlist seq
+all: netlist layout seq
 
 # Netlist the leaf schematics
 netlist: $(NETLISTS)
