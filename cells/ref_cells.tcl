@@ -76,9 +76,6 @@ mos hv_nmos MA {*}$hvunit VG VX VSS VSS "input on VX, one unit of M1, 40 um2 for
 mos hv_nmos MB {*}$hvunit MIRROR VY VSS VSS "input on VY, same as MA"
 mos lv_pmos MLA {*}$punit VG MIRROR VDD VDD "mirror output, core pMOS unit"
 mos lv_pmos MLB {*}$punit MIRROR MIRROR VDD VDD "mirror diode"
-newrow
-wireload CW1 5f VG "wire load"
-wireload CW2 5f MIRROR "wire load"
 finish [file join $folder exc_refota.sch]
 
 # Write the start-up
@@ -96,5 +93,4 @@ stack lv_nmos MK 5 1u 10u N P VSS VSS "arming sink, holds N low until the copy p
 newrow
 mos hv_pmos MI 4u 1u VX N VDD VDD "injector into VX, off once the copy of the core current passes the arming sink; 4/1 lifts VX ahead of VY, which a 1/2 device cannot at the slow corner against the gate capacitance of M2"
 mos lv_pmos MG 1u 2u VSS N VG VDD "pulls VG down while armed: with VG high M3's gate falls, M2 cannot pull VY down, and the injector alone cannot restart the core"
-wireload CW1 5f N "wire load"
 finish [file join $folder exc_startup.sch]

@@ -1,0 +1,261 @@
+# Reference OTA layout
+
+set cell exc_refota
+file mkdir build/layout
+cd build/layout
+file delete -force $cell.mag
+load $cell
+units microns
+snap internal
+
+# Geometry kept for the checks at the end, in um
+array set shapes {}
+set nplus {}
+set ties {}
+set wide {}
+
+# Paint one rectangle and keep it
+proc rect {layer x1 y1 x2 y2} {
+  global shapes
+  box values $x1 $y1 $x2 $y2
+  paint $layer
+  lappend shapes($layer) [list $x1 $y1 $x2 $y2]
+}
+
+# Draw a wire of one layer between two points, straight
+proc wire {layer x1 y1 x2 y2 {width 0.3}} {
+  set half [expr {$width / 2.0}]
+  set left [expr {min($x1, $x2) - $half}]
+  set right [expr {max($x1, $x2) + $half}]
+  set bottom [expr {min($y1, $y2) - $half}]
+  set top [expr {max($y1, $y2) + $half}]
+  rect $layer $left $bottom $right $top
+}
+
+# Drop a via between two metals at a point, with pads on both that meet
+# the minimum metal area
+proc via {cut lower upper x y} {
+  rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+  paint $cut
+}
+
+# Place one transistor centred on a point and note its metal and N+ area
+proc device {name type w l x y args} {
+  global shapes nplus dev
+  set half_x [expr {$l / 2.0 + 0.34}]
+  set half_y [expr {$w / 2.0 + 0.37}]
+  if {[string match *pmos $type]} {
+    set well [expr {[string match *hv* $type] ? 0.62 : 0.31}]
+    set half_x [expr {$half_x + $well}]
+    set half_y [expr {max($half_y, $w / 2.0 + $well)}]
+  }
+  box values [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x - $half_x}] [expr {$y - $half_y}]
+  magic::gencell sg13g2::$type $name w $w l $l {*}$args
+  set gate [expr {$l / 2.0}]
+  set dev($name) [list $x $y $w $l]
+  foreach side {-1 1} {
+    set column [expr {$x + $side * ($gate + 0.19)}]
+    lappend shapes(metal1) [list [expr {$column - 0.15}] [expr {$y - $w / 2.0 + 0.07}] \
+        [expr {$column + 0.15}] [expr {$y + $w / 2.0 - 0.07}]]
+    lappend shapes(metal2) [list [expr {$column - 0.1}] [expr {$y - $w / 2.0 + 0.03}] \
+        [expr {$column + 0.1}] [expr {$y + $w / 2.0 - 0.03}]]
+    set pad [expr {$y + $side * ($w / 2.0 + 0.22)}]
+    lappend shapes(metal1) [list [expr {$x - $gate + 0.01}] [expr {$pad - 0.105}] \
+        [expr {$x + $gate - 0.01}] [expr {$pad + 0.105}]]
+    lappend shapes(metal2) [list [expr {$x - $gate + 0.11}] [expr {$pad - 0.145}] \
+        [expr {$x + $gate - 0.11}] [expr {$pad + 0.145}]]
+  }
+  if {[string match *nmos $type]} {
+    lappend nplus [list [expr {$x - $gate - 0.34}] [expr {$y - $w / 2.0}] \
+        [expr {$x + $gate + 0.34}] [expr {$y + $w / 2.0}]]
+  }
+}
+
+# Terminal positions of a placed device
+proc column {name side} {
+  global dev
+  lassign $dev($name) x y w l
+  return [expr {$x + ($side eq "left" ? -1 : 1) * ($l / 2.0 + 0.19)}]
+}
+proc gate_pad {name side} {
+  global dev
+  lassign $dev($name) x y w l
+  return [expr {$y + ($side eq "top" ? 1 : -1) * ($w / 2.0 + 0.22)}]
+}
+
+# Draw a tie ring whose contact centre line is the box, and note its sides
+proc ring {kind x1 y1 x2 y2} {
+  global shapes ties
+  box values $x1 $y1 $x2 $y2
+  sg13g2::$kind
+  foreach side [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] \
+      [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] {
+    lassign $side a b c d
+    lappend shapes(metal1) [list [expr {$a - 0.08}] [expr {$b - 0.08}] [expr {$c + 0.08}] [expr {$d + 0.08}]]
+    if {$kind ne "nwell_draw"} {
+      lappend ties [list [expr {$a - 0.15}] [expr {$b - 0.15}] [expr {$c + 0.15}] [expr {$d + 0.15}]]
+    }
+  }
+}
+
+# Paint a wide line and keep it for the spacing report
+proc rail {layer x1 y1 x2 y2} {
+  global wide
+  rect $layer $x1 $y1 $x2 $y2
+  lappend wide [list $layer $x1 $y1 $x2 $y2]
+}
+
+# Label a net on metal in the top cell, as a port when given an index
+proc net_label {name layer x y {index ""}} {
+  rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+  box values $x $y $x $y
+  label $name c $layer
+  if {$index ne ""} {
+    port make $index
+  }
+}
+
+# Place the rows
+set x0 20.0
+set yn 7.07
+set yp 19.16
+set hvunit {10 4}
+set punit {2 8}
+puts "placing the input pair and the mirror"
+device DUMMY_N1 sg13_hv_nmos {*}$hvunit [expr {$x0 - 7.37}] $yn
+device MA sg13_hv_nmos {*}$hvunit [expr {$x0 - 2.19}] $yn
+device MB sg13_hv_nmos {*}$hvunit [expr {$x0 + 2.19}] $yn
+device DUMMY_N2 sg13_hv_nmos {*}$hvunit [expr {$x0 + 7.37}] $yn
+device DUMMY_P1 sg13_lv_pmos {*}$punit [expr {$x0 - 13.37}] $yp
+device MLA sg13_lv_pmos {*}$punit [expr {$x0 - 4.19}] $yp
+device MLB sg13_lv_pmos {*}$punit [expr {$x0 + 4.19}] $yp
+device DUMMY_P2 sg13_lv_pmos {*}$punit [expr {$x0 + 13.37}] $yp
+
+# Draw the substrate ring around the pair and the n-well ring around the mirror.
+# The hv ring sits 1 um from the devices so that its thick oxide bridges to
+# theirs: a lone band of it around the ring is narrower than TGO.f allows.
+puts "drawing the substrate and n-well rings"
+set nring [list [expr {$x0 - 10.71}] [expr {$yn - 6.37}] [expr {$x0 + 10.71}] [expr {$yn + 6.37}]]
+set pring [list [expr {$x0 - 19.22}] [expr {$yp - 2.57}] [expr {$x0 + 19.22}] [expr {$yp + 2.57}]]
+ring hvsubconn_guard_draw {*}$nring
+ring nwell_draw {*}$pring
+lassign $nring nleft nbottom nright ntop
+lassign $pring pleft pbottom pright ptop
+rail metal1 [expr {$x0 - 6}] [expr {$nbottom - 0.3}] [expr {$x0 + 6}] [expr {$nbottom + 0.3}]
+rail metal1 [expr {$x0 - 6}] [expr {$pbottom - 0.3}] [expr {$x0 + 6}] [expr {$pbottom + 0.3}]
+
+# Tie the dummies, gate to both sides on Metal2 and outer side to the ring
+puts "tying the dummies"
+foreach {name row ring_x} [list DUMMY_N1 $yn $nleft DUMMY_N2 $yn $nright \
+    DUMMY_P1 $yp $pleft DUMMY_P2 $yp $pright] {
+  set left [column $name left]
+  set right [column $name right]
+  set pad [gate_pad $name top]
+  lassign $dev($name) x y w l
+  rect metal2 [expr {$left - 0.1}] [expr {$y + $w / 2.0 - 0.3}] [expr {$right + 0.1}] [expr {$pad + 0.145}]
+  set outer [expr {$ring_x < $x0 ? $left : $right}]
+  wire metal1 $outer $row $ring_x $row 0.5
+}
+
+# Join the shared sources to the rails through Metal3
+puts "wiring the supplies"
+via via2 metal2 metal3 $x0 $yn
+wire metal3 $x0 $yn $x0 $nbottom
+via via1 metal1 metal2 $x0 $nbottom
+via via2 metal2 metal3 $x0 $nbottom
+via via2 metal2 metal3 $x0 $yp
+wire metal3 $x0 $yp $x0 $pbottom
+via via1 metal1 metal2 $x0 $pbottom
+via via2 metal2 metal3 $x0 $pbottom
+
+# Wire VG and MIRROR on Metal3
+puts "wiring VG and MIRROR"
+set ma_drain [column MA left]
+set mb_drain [column MB right]
+set mla_drain [column MLA left]
+set mlb_drain [column MLB right]
+set mirror_gates [gate_pad MLA top]
+via via2 metal2 metal3 $ma_drain [expr {$yn + 3}]
+wire metal3 $ma_drain [expr {$yn + 3}] $ma_drain $yp
+wire metal3 $ma_drain $yp $mla_drain $yp
+via via2 metal2 metal3 $mla_drain $yp
+via via2 metal2 metal3 $mb_drain [expr {$yn + 3}]
+wire metal3 $mb_drain [expr {$yn + 3}] $mb_drain $mirror_gates
+wire metal3 $mb_drain $yp $mlb_drain $yp
+via via2 metal2 metal3 $mlb_drain $yp
+set mla_x [lindex $dev(MLA) 0]
+set mlb_x [lindex $dev(MLB) 0]
+via via2 metal2 metal3 $mla_x $mirror_gates
+via via2 metal2 metal3 $mlb_x $mirror_gates
+wire metal3 $mla_x $mirror_gates $mb_drain $mirror_gates
+
+# Label the ports in schematic order, then the inner net
+puts "labelling the ports"
+net_label VDD metal1 [expr {$x0 + 3}] [expr {$pbottom - 0.2}] 1
+net_label VSS metal1 [expr {$x0 + 3}] [expr {$nbottom - 0.2}] 2
+net_label VX metal2 [lindex $dev(MA) 0] [gate_pad MA bottom] 3
+net_label VY metal2 [lindex $dev(MB) 0] [gate_pad MB bottom] 4
+net_label VG metal3 $ma_drain [expr {$yn + 8}] 5
+net_label MIRROR metal3 $mb_drain [expr {$yn + 8}]
+
+# Report the distance from N+ to the nearest substrate tie (LU.b, 20 um)
+proc tie_distance {x y} {
+  global ties
+  set best 1e9
+  foreach tie $ties {
+    lassign $tie x1 y1 x2 y2
+    set dx [expr {max($x1 - $x, 0, $x - $x2)}]
+    set dy [expr {max($y1 - $y, 0, $y - $y2)}]
+    set best [expr {min($best, hypot($dx, $dy))}]
+  }
+  return $best
+}
+set worst 0
+foreach area $nplus {
+  lassign $area x1 y1 x2 y2
+  for {set x $x1} {$x <= $x2 + 1e-9} {set x [expr {$x + 0.1}]} {
+    foreach y [list $y1 [expr {($y1 + $y2) / 2.0}] $y2] {
+      set worst [expr {max($worst, [tie_distance $x $y])}]
+    }
+  }
+}
+puts [format "LU.b: largest distance from N+ to a substrate tie %.2f um (limit 20 um)" $worst]
+
+# Report the space beside each wide line against the wide-metal rules
+array set wide_rule {
+  metal1 {0.3 0.22 10 0.6} metal2 {0.39 0.24 10 0.6} metal3 {0.39 0.24 10 0.6}
+  metal4 {0.39 0.24 10 0.6} metal5 {0.39 0.24 10 0.6} metal7 {5 5 50 5}
+}
+foreach line $wide {
+  lassign $line layer x1 y1 x2 y2
+  lassign $wide_rule($layer) over space far_over far_space
+  set width [expr {min($x2 - $x1, $y2 - $y1)}]
+  set length [expr {max($x2 - $x1, $y2 - $y1)}]
+  set need [expr {$width > $far_over && $length > $far_over ? $far_space : $space}]
+  set nearest 1e9
+  foreach other $shapes($layer) {
+    lassign $other a b c d
+    set dx [expr {max($a - $x2, $x1 - $c)}]
+    set dy [expr {max($b - $y2, $y1 - $d)}]
+    if {$dx <= 0 && $dy <= 0} continue
+    set nearest [expr {min($nearest, hypot(max($dx, 0), max($dy, 0)))}]
+  }
+  set verdict [expr {$width > $over && $nearest < $need ? "too close" : "clear"}]
+  puts [format "wide %s %.2f x %.2f um at (%.2f, %.2f): smallest space %.2f um, rule %.2f um, %s" \
+      $layer [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 $y1 $nearest $need $verdict]
+}
+foreach layer {metal2 metal3 metal4 metal5 metal7} {
+  if {[lsearch -index 0 $wide $layer] < 0} {
+    puts "wide $layer: none drawn"
+  }
+}
+
+# Save the cell and its device subcells
+select top cell
+puts "exc_refota: [box width] x [box height] um"
+cellname delete (UNNAMED)
+save $cell
+writeall force
+quit -noprompt
