@@ -1,0 +1,352 @@
+# Reference start-up layout
+
+set cell exc_startup
+file mkdir build/layout
+cd build/layout
+file delete -force $cell.mag
+load $cell
+units microns
+snap internal
+
+# Geometry kept for the checks at the end, in um
+array set shapes {}
+set nplus {}
+set ties {}
+set wide {}
+
+# Paint one rectangle and keep it
+proc rect {layer x1 y1 x2 y2} {
+  global shapes
+  box values $x1 $y1 $x2 $y2
+  paint $layer
+  lappend shapes($layer) [list $x1 $y1 $x2 $y2]
+}
+
+# Draw a wire of one layer between two points, straight
+proc wire {layer x1 y1 x2 y2 {width 0.3}} {
+  set half [expr {$width / 2.0}]
+  set left [expr {min($x1, $x2) - $half}]
+  set right [expr {max($x1, $x2) + $half}]
+  set bottom [expr {min($y1, $y2) - $half}]
+  set top [expr {max($y1, $y2) + $half}]
+  rect $layer $left $bottom $right $top
+}
+
+# Drop a via between two metals at a point, with pads on both that meet
+# the minimum metal area
+proc via {cut lower upper x y} {
+  rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+  paint $cut
+}
+
+# Stack vias from Metal1 or Metal2 up to a higher metal at one point
+proc stack {from to x y} {
+  set metals {metal1 metal2 metal3 metal4}
+  for {set level $from} {$level < $to} {incr level} {
+    via via$level [lindex $metals [expr {$level - 1}]] [lindex $metals $level] $x $y
+  }
+}
+
+# Place one transistor with its channel centred on a point, and note its
+# metal and N+ area. With the gate contact on top alone the generator moves
+# the channel 0.095 um below the cell's origin.
+proc device {name type w l x y {contacts both} {vias 1}} {
+  global shapes nplus dev
+  set top [expr {$contacts ne "bottom"}]
+  set bottom [expr {$contacts ne "top"}]
+  set shift [expr {$top && !$bottom ? -0.095 : 0.0}]
+  set gate [expr {$l / 2.0}]
+  set half_x [expr {$gate + 0.34}]
+  set poly [expr {$w / 2.0 + ($top && $bottom ? 0.37 : 0.275)}]
+  set low [expr {-$poly}]
+  set high $poly
+  if {[string match *pmos $type]} {
+    set well [expr {[string match *hv* $type] ? 0.62 : 0.31}]
+    set half_x [expr {$half_x + $well}]
+    set low [expr {min($low, $shift - $w / 2.0 - $well)}]
+    set high [expr {max($high, $shift + $w / 2.0 + $well)}]
+  }
+  set origin [expr {$y - $shift}]
+  set x1 [expr {$x - $half_x}]
+  set y1 [expr {$origin + $low}]
+  box values $x1 $y1 $x1 $y1
+  set via [expr {$vias ? 100 : 0}]
+  magic::gencell sg13g2::$type $name w $w l $l topc $top botc $bottom viasrc $via viadrn $via
+  set placed [box values]
+  set expected [list $x1 $y1 [expr {$x + $half_x}] [expr {$origin + $high}]]
+  foreach got $placed want $expected {
+    if {abs($got - $want) > 0.006} {
+      error "$name landed at $placed, expected $expected"
+    }
+  }
+  set dev($name) [list $x $y $w $l]
+  set contact [expr {max($w / 2.0 - 0.07, 0.08)}]
+  foreach side {-1 1} {
+    set column [expr {$x + $side * ($gate + 0.19)}]
+    lappend shapes(metal1) [list [expr {$column - 0.15}] [expr {$y - $contact}] \
+        [expr {$column + 0.15}] [expr {$y + $contact}]]
+    if {$vias} {
+      lappend shapes(metal2) [list [expr {$column - 0.1}] [expr {$y - $w / 2.0 + 0.03}] \
+          [expr {$column + 0.1}] [expr {$y + $w / 2.0 - 0.03}]]
+    }
+  }
+  foreach side {-1 1} present [list $bottom $top] {
+    if {!$present} continue
+    set pad [expr {$y + $side * ($w / 2.0 + 0.22)}]
+    lappend shapes(metal1) [list [expr {$x - $gate + 0.01}] [expr {$pad - 0.105}] \
+        [expr {$x + $gate - 0.01}] [expr {$pad + 0.105}]]
+    lappend shapes(metal2) [list [expr {$x - $gate + 0.11}] [expr {$pad - 0.145}] \
+        [expr {$x + $gate - 0.11}] [expr {$pad + 0.145}]]
+  }
+  if {[string match *nmos $type]} {
+    lappend nplus [list [expr {$x - $gate - 0.34}] [expr {$y - $w / 2.0}] \
+        [expr {$x + $gate + 0.34}] [expr {$y + $w / 2.0}]]
+  }
+}
+
+# Terminal positions of a placed device
+proc column {name side} {
+  global dev
+  lassign $dev($name) x y w l
+  return [expr {$x + ($side eq "left" ? -1 : 1) * ($l / 2.0 + 0.19)}]
+}
+proc gate_pad {name side} {
+  global dev
+  lassign $dev($name) x y w l
+  return [expr {$y + ($side eq "top" ? 1 : -1) * ($w / 2.0 + 0.22)}]
+}
+
+# Draw a tie ring whose contact centre line is the box, and note its sides
+proc ring {kind x1 y1 x2 y2} {
+  global shapes ties
+  box values $x1 $y1 $x2 $y2
+  sg13g2::$kind
+  foreach side [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] \
+      [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] {
+    lassign $side a b c d
+    lappend shapes(metal1) [list [expr {$a - 0.08}] [expr {$b - 0.08}] [expr {$c + 0.08}] [expr {$d + 0.08}]]
+    if {$kind ne "nwell_draw"} {
+      lappend ties [list [expr {$a - 0.15}] [expr {$b - 0.15}] [expr {$c + 0.15}] [expr {$d + 0.15}]]
+    }
+  }
+}
+
+# Paint a wide line and keep it for the spacing report
+proc rail {layer x1 y1 x2 y2} {
+  global wide
+  rect $layer $x1 $y1 $x2 $y2
+  lappend wide [list $layer $x1 $y1 $x2 $y2]
+}
+
+# Label a net on metal in the top cell, as a port when given an index
+proc net_label {name layer x y {index ""}} {
+  rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+  box values $x $y $x $y
+  label $name c $layer
+  if {$index ne ""} {
+    port make $index
+  }
+}
+
+# Grid of the long-channel rows: contact columns of the 10 um devices
+set pitch 10.38
+set c0 3.0
+for {set k 0} {$k <= 6} {incr k} {
+  set contact_x($k) [expr {$c0 + $k * $pitch}]
+}
+set gate_x0 [expr {$c0 + $pitch / 2.0}]
+set xn [expr {$c0 - 0.7}]
+set xp [expr {$contact_x(6) + 1.0}]
+set yc 2.2
+set yb 9.1
+set rows {17.4 15.8 14.2 12.6}
+set ynbus [expr {$yb - 2.22}]
+
+# Arming sink and diode in one row, sharing diffusion; every gate is on P
+puts "placing the arming sink and diode"
+for {set i 1} {$i <= 5} {incr i} {
+  device MK_$i sg13_lv_nmos 1 10 [expr {$gate_x0 + ($i - 1) * $pitch}] $yc top 0
+}
+device MD sg13_lv_nmos 1 10 [expr {$gate_x0 + 5 * $pitch}] $yc top 0
+
+# Arming chain, four rows of six that fold back and forth, VDD at the top right
+puts "placing the arming chain"
+set index 1
+foreach y $rows direction {-1 1 -1 1} {
+  for {set i 0} {$i < 6} {incr i} {
+    set slot [expr {$direction > 0 ? $i : 5 - $i}]
+    device MR_$index sg13_hv_pmos 0.3 10 [expr {$gate_x0 + $slot * $pitch}] $y top 0
+    incr index
+  }
+}
+
+# Copy, gate pull-down and injector
+puts "placing the copy, the gate pull-down and the injector"
+device MI sg13_hv_pmos 4 1 4.5 $yb
+device MG sg13_lv_pmos 1 2 9.5 $yb
+device MS1_2 sg13_lv_pmos 1 8 16.2 $yb top 0
+device MS1_1 sg13_lv_pmos 1 8 24.58 $yb top 0
+
+# Rings: substrate around the nMOS row, one n-well around the rest
+puts "drawing the substrate and n-well rings"
+set sub_ring [list [expr {$c0 - 1.3}] [expr {$yc - 1.8}] [expr {$contact_x(6) + 1.6}] [expr {$yc + 1.9}]]
+set well_ring [list [expr {$c0 - 1.3}] 5.65 [expr {$contact_x(6) + 1.9}] 19.2]
+ring subconn_guard_draw {*}$sub_ring
+ring nwell_draw {*}$well_ring
+lassign $sub_ring sub_left sub_bottom sub_right sub_top
+lassign $well_ring well_left well_bottom well_right well_top
+rail metal1 $c0 [expr {$sub_bottom - 0.3}] $contact_x(6) [expr {$sub_bottom + 0.3}]
+rail metal1 $c0 [expr {$well_top - 0.3}] $contact_x(6) [expr {$well_top + 0.3}]
+
+# Meet the Metal1 area rule on the inner contacts of the thin chain
+puts "wiring the arming chain"
+foreach y $rows {
+  for {set k 1} {$k <= 5} {incr k} {
+    rect metal1 [expr {$contact_x($k) - 0.13}] [expr {$y - 0.35}] [expr {$contact_x($k) + 0.13}] [expr {$y + 0.08}]
+  }
+}
+
+# Join the row ends outside the rows. The stubs stop at the contact centre
+# and keep to its height so that they stay clear of the first gate pad.
+proc stub {x1 x2 y} {
+  rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.08}] [expr {max($x1, $x2)}] [expr {$y + 0.08}]
+}
+lassign $rows row1 row2 row3 row4
+set turn_right [expr {$contact_x(6) + 0.7}]
+foreach {upper lower x contact} [list $row1 $row2 $xn $contact_x(0) $row3 $row4 $xn $contact_x(0) \
+    $row2 $row3 $turn_right $contact_x(6)] {
+  stub $x $contact $upper
+  stub $x $contact $lower
+  wire metal1 $x $lower $x $upper
+}
+stub $contact_x(6) $well_right $row1
+
+# Gate bars on Metal2 over the top pads, joined on the right to the chain's
+# end. Metal2 between two close via pads is as wide as the pads, which
+# leaves no notch.
+foreach y $rows {
+  set pad [expr {$y + 0.37}]
+  rect metal2 [expr {$c0 + 0.3}] [expr {$pad - 0.145}] [expr {$xp + 0.15}] [expr {$pad + 0.145}]
+}
+stub $contact_x(6) $xp $row4
+via via1 metal1 metal2 $xp $row4
+wire metal2 $xp [expr {$row4 - 0.6}] $xp [expr {$row1 + 0.37}]
+wire metal2 $xp [expr {$row4 - 0.6}] $xp [expr {$row4 + 0.37}] 0.4
+via via2 metal2 metal3 $xp [expr {$row4 - 0.6}]
+
+# Arming row: P to the gate bar and down from the chain, VSS to the rail, N out
+puts "wiring the arming sink"
+set pad [expr {$yc + 0.72}]
+rect metal2 [expr {$c0 + 0.3}] [expr {$pad - 0.145}] [expr {$xp + 0.15}] [expr {$pad + 0.145}]
+wire metal1 $contact_x(6) $yc $xp $yc
+wire metal1 $xp $yc $xp $pad
+via via1 metal1 metal2 $xp $pad
+wire metal2 $xp $pad $xp [expr {$yc + 1.3}] 0.4
+via via2 metal2 metal3 $xp [expr {$yc + 1.3}]
+wire metal3 $xp [expr {$yc + 1.3}] $xp [expr {$row4 - 0.6}]
+rect metal1 [expr {$contact_x(5) - 0.13}] $sub_bottom [expr {$contact_x(5) + 0.13}] $yc
+wire metal1 $xn $yc $contact_x(0) $yc
+stack 1 3 $xn $yc
+wire metal3 $xn $yc $xn $ynbus
+
+# N bus on Metal3 below the copy: injector gate, pull-down gate, copy drain
+puts "wiring N, VG and the supplies"
+set copy_n [column MS1_2 left]
+set copy_vdd [column MS1_1 right]
+rect metal1 [expr {$copy_n - 0.13}] $ynbus [expr {$copy_n + 0.13}] $yb
+stack 1 3 $copy_n $ynbus
+via via2 metal2 metal3 [lindex $dev(MI) 0] $ynbus
+wire metal2 [lindex $dev(MG) 0] [gate_pad MG bottom] [lindex $dev(MG) 0] $ynbus
+via via2 metal2 metal3 [lindex $dev(MG) 0] $ynbus
+wire metal3 $xn $ynbus $copy_n $ynbus
+
+# VG from the pull-down's source to the copy's gate bar
+set pull_vg [column MG right]
+set copy_gates [gate_pad MS1_2 top]
+rect metal2 [expr {[lindex $dev(MS1_2) 0] - 3.89}] [expr {$copy_gates - 0.145}] \
+    [expr {[lindex $dev(MS1_1) 0] + 3.89}] [expr {$copy_gates + 0.145}]
+via via2 metal2 metal3 $pull_vg $yb
+wire metal3 $pull_vg $yb $pull_vg $copy_gates
+wire metal3 $pull_vg $copy_gates [lindex $dev(MS1_2) 0] $copy_gates
+via via2 metal2 metal3 [lindex $dev(MS1_2) 0] $copy_gates
+
+# Supplies: copy and injector sources to the n-well ring, pull-down drain
+# down to the substrate ring on Metal4
+rect metal1 [expr {$copy_vdd - 0.13}] $well_bottom [expr {$copy_vdd + 0.13}] $yb
+wire metal1 $well_left $yb [column MI left] $yb
+set pull_vss [column MG left]
+stack 2 4 $pull_vss $yb
+wire metal4 $pull_vss $yb $pull_vss [expr {$yc + 1.4}]
+stack 1 4 $pull_vss [expr {$yc + 1.4}]
+wire metal1 $pull_vss [expr {$yc + 1.4}] $pull_vss $sub_top
+
+# Label the ports in schematic order, then the inner nets
+puts "labelling the ports"
+net_label VDD metal1 [expr {$c0 + 3}] [expr {$well_top + 0.2}] 1
+net_label VSS metal1 [expr {$c0 + 3}] [expr {$sub_bottom - 0.2}] 2
+net_label VG metal3 [expr {$pull_vg + 2}] $copy_gates 3
+net_label VX metal2 [column MI right] $yb 4
+net_label N metal3 [expr {$xn + 4}] $ynbus
+net_label P metal3 $xp [expr {$yb + 1}]
+
+# Report the distance from N+ to the nearest substrate tie (LU.b, 20 um)
+proc tie_distance {x y} {
+  global ties
+  set best 1e9
+  foreach tie $ties {
+    lassign $tie x1 y1 x2 y2
+    set dx [expr {max($x1 - $x, 0, $x - $x2)}]
+    set dy [expr {max($y1 - $y, 0, $y - $y2)}]
+    set best [expr {min($best, hypot($dx, $dy))}]
+  }
+  return $best
+}
+set worst 0
+foreach area $nplus {
+  lassign $area x1 y1 x2 y2
+  for {set x $x1} {$x <= $x2 + 1e-9} {set x [expr {$x + 0.1}]} {
+    foreach y [list $y1 [expr {($y1 + $y2) / 2.0}] $y2] {
+      set worst [expr {max($worst, [tie_distance $x $y])}]
+    }
+  }
+}
+puts [format "LU.b: largest distance from N+ to a substrate tie %.2f um (limit 20 um)" $worst]
+
+# Report the space beside each wide line against the wide-metal rules
+array set wide_rule {
+  metal1 {0.3 0.22 10 0.6} metal2 {0.39 0.24 10 0.6} metal3 {0.39 0.24 10 0.6}
+  metal4 {0.39 0.24 10 0.6} metal5 {0.39 0.24 10 0.6} metal7 {5 5 50 5}
+}
+foreach line $wide {
+  lassign $line layer x1 y1 x2 y2
+  lassign $wide_rule($layer) over space far_over far_space
+  set width [expr {min($x2 - $x1, $y2 - $y1)}]
+  set length [expr {max($x2 - $x1, $y2 - $y1)}]
+  set need [expr {$width > $far_over && $length > $far_over ? $far_space : $space}]
+  set nearest 1e9
+  foreach other $shapes($layer) {
+    lassign $other a b c d
+    set dx [expr {max($a - $x2, $x1 - $c)}]
+    set dy [expr {max($b - $y2, $y1 - $d)}]
+    if {$dx <= 0 && $dy <= 0} continue
+    set nearest [expr {min($nearest, hypot(max($dx, 0), max($dy, 0)))}]
+  }
+  set verdict [expr {$width > $over && $nearest < $need ? "too close" : "clear"}]
+  puts [format "wide %s %.2f x %.2f um at (%.2f, %.2f): smallest space %.2f um, rule %.2f um, %s" \
+      $layer [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 $y1 $nearest $need $verdict]
+}
+foreach layer {metal2 metal3 metal4 metal5 metal7} {
+  if {[lsearch -index 0 $wide $layer] < 0} {
+    puts "wide $layer: none drawn"
+  }
+}
+
+# Save the cell and its device subcells
+select top cell
+puts "exc_startup: [box width] x [box height] um"
+cellname delete (UNNAMED)
+save $cell
+writeall force
+quit -noprompt
