@@ -12,10 +12,12 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CELLS := exc_refcore exc_refota exc_startup exc_bias exc_source exc_sink \
          exc_bridge exc_buffer exc_middiv
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+LAYOUTS := exc_refota exc_startup
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist seq demo plots test check clean schematics reversal-compare startup-reset crossings
+.PHONY: all netlist layout seq demo plots test check clean schematics reversal-compare startup-reset crossings
 
 all: netlist seq
 
@@ -29,6 +31,15 @@ build/cells/%.spice: cells/%.sch
 	    -o $(CURDIR)/build/cells -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q '^\*\*.subckt' $@ || { echo "$@ is not a subcircuit"; exit 1; }
+
+# Draw the leaf layouts in Magic. Magic reads the end of stdin and quits
+# if a script stops on an error, and the script removes its old cell first.
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
 
 # Type out the generated schematics again
 schematics:
@@ -88,7 +99,7 @@ test:
 	tclsh tests/test_reversal.tcl
 	tclsh tests/test_startup.tcl
 
-check: all test
+check: all layout test
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || status=1; \

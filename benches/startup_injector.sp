@@ -23,12 +23,12 @@ set num_threads=1
 echo "operating point with the core off and on"
 op
 let inject_ua = i(exoff)*1e6
-let leak_na = abs(i(exon))*1e9
+let leak_pa = abs(i(exon))*1e12
 let node_off_v = v(xoff.n)
 let node_on_v = v(xon.n)
 let arm_v = v(xon.p)
 echo "N $&node_off_v V with the core off, $&node_on_v V with it on, P $&arm_v V"
 echo "inject_ua = $&inject_ua"
-echo "leak_na = $&leak_na"
+echo "leak_pa = $&leak_pa"
 .endc
 .end
