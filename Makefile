@@ -19,7 +19,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 .PHONY: all netlist layout seq demo plots test check clean schematics reversal-compare startup-reset crossings
 
-all: netlist seq
+all: netlist seq layout
 
 # Netlist the leaf schematics
 netlist: $(NETLISTS)
@@ -99,7 +99,7 @@ test:
 	tclsh tests/test_reversal.tcl
 	tclsh tests/test_startup.tcl
 
-check: all layout test
+check: all test
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || status=1; \

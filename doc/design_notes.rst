@@ -796,3 +796,121 @@ Mismatch samples stop in their supply ramp (open)
    1.16%; schematic, ``signoff sim signoff/exciter.toml match --samples
    30``). That the start-up's release depends on the time step is a fault
    of the start-up circuit, which is redesigned with the reference.
+
+Drawn reference OTA and start-up
+--------------------------------
+
+The reference OTA and the start-up are drawn in Magic by
+``layout/exc_refota.tcl`` and ``layout/exc_startup.tcl``. You run them with
+``make layout``, which writes ``build/layout/exc_refota.mag``,
+``build/layout/exc_startup.mag`` and the generated device cells. Each script
+places the kit's device generators, wires them on Metal1 to Metal4 and labels
+the ports and the inner nets (MIRROR in the OTA, N and P in the start-up) in
+the top cell. Every schematic device is one instance under its own name, and
+the dummies are named DUMMY_N1, DUMMY_N2, DUMMY_P1 and DUMMY_P2. Both cells
+pass DRC, LVS and extraction in ``signoff/exciter_core.toml``.
+
+In the OTA, MA and MB share their source column in one row of hv nMOS with a
+dummy at each end, inside an hv substrate ring. MLA and MLB share their VDD
+column in one row of lv pMOS with a dummy at each end, inside an n-well ring.
+Because each device is one instance, each pair is a mirror image about the
+cell's centre line and not a common centroid, which would need each device
+drawn in two halves. The start-up folds the 24 segments of MR into four rows
+of six that share diffusion and turn on Metal1 at the row ends. The five
+segments of MK and the diode MD share one row, with MD's source on MK_5's.
+Every gate in these two rows is on P, so a Metal2 bar over the top gate
+contacts joins them.
+
+The scripts print, from their own coordinates, the largest distance from
+N+ to a substrate tie and the space beside each wide line. They do not
+replace the sign-off's DRC.
+
+===========  ===============  ===========  ==============  ===============
+Cell         Size (um)        Area (um2)   N+ to tie (um)  Wiring (fF)
+===========  ===============  ===========  ==============  ===============
+exc_refota   39.22 x 21.72    857.0        6.22            30.0
+exc_startup  66.26 x 19.49    1291.4       1.65            90.8
+===========  ===============  ===========  ==============  ===============
+
+The only wide lines are the 0.6 um Metal1 rails over the rings, with at
+least 0.75 um beside them (M1.e asks for 0.22 um). The wiring on each net
+agrees with the estimates that the schematics carried on VG (4.0 against
+5 fF) and N (3.9 against 5 fF). MIRROR carries 12.8 fF, against 5 fF, and
+P carries 73.9 fF, of which 46.6 fF is to VDD, where no load was estimated.
+
+Each cell has one bench on its own, at the core's operating point, with VX
+from one M1 unit at 150 nA and VG from one pMOS mirror unit at 120 nA. The
+figures come from ``signoff run signoff/exciter_core.toml`` on the extracted
+layouts:
+
+==============================  ========  ========  ========  ==========
+Figure                          tt        slow      fast      limit
+==============================  ========  ========  ========  ==========
+OTA offset, VY - VX (mV)        0.116     0.027     0.378     1
+OTA gain (dB)                   46.4      48.7      41.7
+Injection, core off (uA)        18.6      10.8      27.2      5 or more
+Injector leakage, core on (pA)  0.048     0.0006    9.61      360
+==============================  ========  ========  ========  ==========
+
+The whole-circuit configuration now simulates the extracted netlists of the
+two cells. The refcore bench gives the same figures as the schematic at tt
+(IR 119.69 nA, drift 1.4367%, loop error 0.0478 mV; ``signoff sim
+signoff/exciter.toml refcore --corner tt --samples 0``, with and without
+``--schematic``). The start-up from a 1 us ramp moves further:
+
+======  ===================  ===================  ==============================
+Corner  Schematic (us)       Extracted (us)       Course, extracted
+======  ===================  ===================  ==============================
+tt      19.7                 35.4                 falls back once, restarts, holds
+slow    17.0                 13.5                 holds
+fast    20.2                 19.6                 falls back once, restarts, holds
+======  ===================  ===================  ==============================
+
+These are the settling times of ``refstart`` (``signoff sim
+signoff/exciter.toml refstart --corner C --samples 0``, with and without
+``--schematic``). On the schematic without wire loads the current dips
+after its peak, to 36% of its final value at tt, but never to zero. With
+the drawn cells the core overshoots at tt and fast, falls to its
+zero-current state and restarts when the arming sink pulls N low again.
+The row still holds, with 15 us to spare at tt.
+
+Thick oxide too narrow around the hv substrate ring (TGO.f)
+   With the hv substrate ring 1.2 um from the OTA's input pair, DRC found a
+   band of ThickGateOx 0.84 um wide around the ring, against 0.86 um in
+   TGO.f. Magic grows the thick oxide 0.27 um on each side of the 0.3 um
+   ring diffusion, and the gap to the devices' own thick oxide (0.87 um)
+   was too wide to be bridged. The ring now sits 1.0 um from the devices,
+   so the two merge into one area.
+
+Metal2 area of the via pads (M2.d)
+   Via stacks that land on the rails had 0.3 um pads, 0.09 um2 of Metal2
+   against 0.144 um2 in M2.d. Every via pad is now 0.4 um square.
+
+Metal2 notches between close via pads (M2.b)
+   Where a Metal2 wire 0.3 um wide joins two 0.4 um via pads less than
+   0.21 um apart, the pads leave a notch on each side, and where a via pad
+   ends 0.025 um below a gate bar, a notch opens between them. Metal2
+   between such pads is now as wide as the pads and covers the gap to the
+   bar.
+
+Port labels on the rings moved to the contact layer
+   A label on the ring's Metal1 over its contacts is moved by Magic to the
+   contact layer. The supply labels sit on the wide rail beside the
+   contacts.
+
+The generator moves the channel when one gate contact is drawn
+   With the gate contact on top alone (``topc 1 botc 0``) the generator
+   centres the cell's outline and not the channel, which lies 0.095 um
+   below the cell's origin, and without source and drain vias the contact
+   Metal1 is only the contact's size (0.26 x 0.16 um for W 0.3 um, under
+   M1.d). The script places each device by its channel, checks the outline
+   that Magic reports against the expected one and stops if they differ,
+   and extends the Metal1 of MR's inner contacts away from the gate
+   contacts.
+
+Layout images
+   Magic's ``plot pnm`` draws only cell outlines in batch with ``-dnull``,
+   which loads no display styles. The images ``doc/plots/exc_refota_layout.png``
+   and ``doc/plots/exc_startup_layout.png`` are drawn by KLayout in batch
+   from the GDS that ``signoff extract signoff/exciter_core.toml`` writes,
+   with the kit's layer properties.

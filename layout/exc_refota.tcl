@@ -8,13 +8,13 @@ load $cell
 units microns
 snap internal
 
-# Geometry kept for the checks at the end, in um
+# Keep geometry for the checks
 array set shapes {}
 set nplus {}
 set ties {}
 set wide {}
 
-# Paint one rectangle and keep it
+# Paint and keep a rectangle
 proc rect {layer x1 y1 x2 y2} {
   global shapes
   box values $x1 $y1 $x2 $y2
@@ -22,7 +22,7 @@ proc rect {layer x1 y1 x2 y2} {
   lappend shapes($layer) [list $x1 $y1 $x2 $y2]
 }
 
-# Draw a wire of one layer between two points, straight
+# Draw a straight wire
 proc wire {layer x1 y1 x2 y2 {width 0.3}} {
   set half [expr {$width / 2.0}]
   set left [expr {min($x1, $x2) - $half}]
@@ -32,8 +32,8 @@ proc wire {layer x1 y1 x2 y2 {width 0.3}} {
   rect $layer $left $bottom $right $top
 }
 
-# Drop a via between two metals at a point, with pads on both that meet
-# the minimum metal area
+# Drop a via. Its pads are 0.4 um square, since 0.3 um pads miss the
+# Metal2 area rule (M2.d).
 proc via {cut lower upper x y} {
   rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
   rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -41,26 +41,51 @@ proc via {cut lower upper x y} {
   paint $cut
 }
 
-# Place one transistor centred on a point and note its metal and N+ area
-proc device {name type w l x y args} {
+# Place a transistor by its channel centre. With the gate contact on top
+# alone the generator puts the channel 0.095 um below the cell's origin, so
+# the outline that Magic reports is checked against the expected one.
+proc device {name type w l x y {contacts both} {vias 1}} {
   global shapes nplus dev
-  set half_x [expr {$l / 2.0 + 0.34}]
-  set half_y [expr {$w / 2.0 + 0.37}]
+  set top [expr {$contacts ne "bottom"}]
+  set bottom [expr {$contacts ne "top"}]
+  set shift [expr {$top && !$bottom ? -0.095 : 0.0}]
+  set gate [expr {$l / 2.0}]
+  set half_x [expr {$gate + 0.34}]
+  set poly [expr {$w / 2.0 + ($top && $bottom ? 0.37 : 0.275)}]
+  set low [expr {-$poly}]
+  set high $poly
   if {[string match *pmos $type]} {
     set well [expr {[string match *hv* $type] ? 0.62 : 0.31}]
     set half_x [expr {$half_x + $well}]
-    set half_y [expr {max($half_y, $w / 2.0 + $well)}]
+    set low [expr {min($low, $shift - $w / 2.0 - $well)}]
+    set high [expr {max($high, $shift + $w / 2.0 + $well)}]
   }
-  box values [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x - $half_x}] [expr {$y - $half_y}]
-  magic::gencell sg13g2::$type $name w $w l $l {*}$args
-  set gate [expr {$l / 2.0}]
+  set origin [expr {$y - $shift}]
+  set x1 [expr {$x - $half_x}]
+  set y1 [expr {$origin + $low}]
+  box values $x1 $y1 $x1 $y1
+  set via [expr {$vias ? 100 : 0}]
+  magic::gencell sg13g2::$type $name w $w l $l topc $top botc $bottom viasrc $via viadrn $via
+  set placed [box values]
+  set expected [list $x1 $y1 [expr {$x + $half_x}] [expr {$origin + $high}]]
+  foreach got $placed want $expected {
+    if {abs($got - $want) > 0.006} {
+      error "$name landed at $placed, expected $expected"
+    }
+  }
   set dev($name) [list $x $y $w $l]
+  set contact [expr {max($w / 2.0 - 0.07, 0.08)}]
   foreach side {-1 1} {
     set column [expr {$x + $side * ($gate + 0.19)}]
-    lappend shapes(metal1) [list [expr {$column - 0.15}] [expr {$y - $w / 2.0 + 0.07}] \
-        [expr {$column + 0.15}] [expr {$y + $w / 2.0 - 0.07}]]
-    lappend shapes(metal2) [list [expr {$column - 0.1}] [expr {$y - $w / 2.0 + 0.03}] \
-        [expr {$column + 0.1}] [expr {$y + $w / 2.0 - 0.03}]]
+    lappend shapes(metal1) [list [expr {$column - 0.15}] [expr {$y - $contact}] \
+        [expr {$column + 0.15}] [expr {$y + $contact}]]
+    if {$vias} {
+      lappend shapes(metal2) [list [expr {$column - 0.1}] [expr {$y - $w / 2.0 + 0.03}] \
+          [expr {$column + 0.1}] [expr {$y + $w / 2.0 - 0.03}]]
+    }
+  }
+  foreach side {-1 1} present [list $bottom $top] {
+    if {!$present} continue
     set pad [expr {$y + $side * ($w / 2.0 + 0.22)}]
     lappend shapes(metal1) [list [expr {$x - $gate + 0.01}] [expr {$pad - 0.105}] \
         [expr {$x + $gate - 0.01}] [expr {$pad + 0.105}]]
@@ -73,7 +98,7 @@ proc device {name type w l x y args} {
   }
 }
 
-# Terminal positions of a placed device
+# Find a device's terminals
 proc column {name side} {
   global dev
   lassign $dev($name) x y w l
@@ -85,7 +110,7 @@ proc gate_pad {name side} {
   return [expr {$y + ($side eq "top" ? 1 : -1) * ($w / 2.0 + 0.22)}]
 }
 
-# Draw a tie ring whose contact centre line is the box, and note its sides
+# Draw a tie ring
 proc ring {kind x1 y1 x2 y2} {
   global shapes ties
   box values $x1 $y1 $x2 $y2
@@ -100,14 +125,14 @@ proc ring {kind x1 y1 x2 y2} {
   }
 }
 
-# Paint a wide line and keep it for the spacing report
+# Paint a wide rail
 proc rail {layer x1 y1 x2 y2} {
   global wide
   rect $layer $x1 $y1 $x2 $y2
   lappend wide [list $layer $x1 $y1 $x2 $y2]
 }
 
-# Label a net on metal in the top cell, as a port when given an index
+# Label a net or port
 proc net_label {name layer x y {index ""}} {
   rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
   box values $x $y $x $y
@@ -133,9 +158,9 @@ device MLA sg13_lv_pmos {*}$punit [expr {$x0 - 4.19}] $yp
 device MLB sg13_lv_pmos {*}$punit [expr {$x0 + 4.19}] $yp
 device DUMMY_P2 sg13_lv_pmos {*}$punit [expr {$x0 + 13.37}] $yp
 
-# Draw the substrate ring around the pair and the n-well ring around the mirror.
-# The hv ring sits 1 um from the devices so that its thick oxide bridges to
-# theirs: a lone band of it around the ring is narrower than TGO.f allows.
+# Draw the rings and rails. The hv ring sits 1 um from the devices so that
+# its thick oxide merges with theirs, since a lone band around the ring is
+# narrower than TGO.f allows.
 puts "drawing the substrate and n-well rings"
 set nring [list [expr {$x0 - 10.71}] [expr {$yn - 6.37}] [expr {$x0 + 10.71}] [expr {$yn + 6.37}]]
 set pring [list [expr {$x0 - 19.22}] [expr {$yp - 2.57}] [expr {$x0 + 19.22}] [expr {$yp + 2.57}]]
@@ -146,7 +171,7 @@ lassign $pring pleft pbottom pright ptop
 rail metal1 [expr {$x0 - 6}] [expr {$nbottom - 0.3}] [expr {$x0 + 6}] [expr {$nbottom + 0.3}]
 rail metal1 [expr {$x0 - 6}] [expr {$pbottom - 0.3}] [expr {$x0 + 6}] [expr {$pbottom + 0.3}]
 
-# Tie the dummies, gate to both sides on Metal2 and outer side to the ring
+# Tie the dummies
 puts "tying the dummies"
 foreach {name row ring_x} [list DUMMY_N1 $yn $nleft DUMMY_N2 $yn $nright \
     DUMMY_P1 $yp $pleft DUMMY_P2 $yp $pright] {
@@ -159,7 +184,7 @@ foreach {name row ring_x} [list DUMMY_N1 $yn $nleft DUMMY_N2 $yn $nright \
   wire metal1 $outer $row $ring_x $row 0.5
 }
 
-# Join the shared sources to the rails through Metal3
+# Join the sources to the rails
 puts "wiring the supplies"
 via via2 metal2 metal3 $x0 $yn
 wire metal3 $x0 $yn $x0 $nbottom
@@ -191,7 +216,7 @@ via via2 metal2 metal3 $mla_x $mirror_gates
 via via2 metal2 metal3 $mlb_x $mirror_gates
 wire metal3 $mla_x $mirror_gates $mb_drain $mirror_gates
 
-# Label the ports in schematic order, then the inner net
+# Label ports and the inner net
 puts "labelling the ports"
 net_label VDD metal1 [expr {$x0 + 3}] [expr {$pbottom - 0.2}] 1
 net_label VSS metal1 [expr {$x0 + 3}] [expr {$nbottom - 0.2}] 2
@@ -200,7 +225,7 @@ net_label VY metal2 [lindex $dev(MB) 0] [gate_pad MB bottom] 4
 net_label VG metal3 $ma_drain [expr {$yn + 8}] 5
 net_label MIRROR metal3 $mb_drain [expr {$yn + 8}]
 
-# Report the distance from N+ to the nearest substrate tie (LU.b, 20 um)
+# Report N+ to tie distance (LU.b)
 proc tie_distance {x y} {
   global ties
   set best 1e9
@@ -223,7 +248,7 @@ foreach area $nplus {
 }
 puts [format "LU.b: largest distance from N+ to a substrate tie %.2f um (limit 20 um)" $worst]
 
-# Report the space beside each wide line against the wide-metal rules
+# Report spaces beside wide lines
 array set wide_rule {
   metal1 {0.3 0.22 10 0.6} metal2 {0.39 0.24 10 0.6} metal3 {0.39 0.24 10 0.6}
   metal4 {0.39 0.24 10 0.6} metal5 {0.39 0.24 10 0.6} metal7 {5 5 50 5}
@@ -252,7 +277,7 @@ foreach layer {metal2 metal3 metal4 metal5 metal7} {
   }
 }
 
-# Save the cell and its device subcells
+# Save the cell and devices
 select top cell
 puts "exc_refota: [box width] x [box height] um"
 cellname delete (UNNAMED)

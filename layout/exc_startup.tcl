@@ -8,13 +8,13 @@ load $cell
 units microns
 snap internal
 
-# Geometry kept for the checks at the end, in um
+# Keep geometry for the checks
 array set shapes {}
 set nplus {}
 set ties {}
 set wide {}
 
-# Paint one rectangle and keep it
+# Paint and keep a rectangle
 proc rect {layer x1 y1 x2 y2} {
   global shapes
   box values $x1 $y1 $x2 $y2
@@ -22,7 +22,7 @@ proc rect {layer x1 y1 x2 y2} {
   lappend shapes($layer) [list $x1 $y1 $x2 $y2]
 }
 
-# Draw a wire of one layer between two points, straight
+# Draw a straight wire
 proc wire {layer x1 y1 x2 y2 {width 0.3}} {
   set half [expr {$width / 2.0}]
   set left [expr {min($x1, $x2) - $half}]
@@ -32,8 +32,8 @@ proc wire {layer x1 y1 x2 y2 {width 0.3}} {
   rect $layer $left $bottom $right $top
 }
 
-# Drop a via between two metals at a point, with pads on both that meet
-# the minimum metal area
+# Drop a via. Its pads are 0.4 um square, since 0.3 um pads miss the
+# Metal2 area rule (M2.d).
 proc via {cut lower upper x y} {
   rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
   rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -41,7 +41,7 @@ proc via {cut lower upper x y} {
   paint $cut
 }
 
-# Stack vias from Metal1 or Metal2 up to a higher metal at one point
+# Stack vias at a point
 proc stack {from to x y} {
   set metals {metal1 metal2 metal3 metal4}
   for {set level $from} {$level < $to} {incr level} {
@@ -49,9 +49,9 @@ proc stack {from to x y} {
   }
 }
 
-# Place one transistor with its channel centred on a point, and note its
-# metal and N+ area. With the gate contact on top alone the generator moves
-# the channel 0.095 um below the cell's origin.
+# Place a transistor by its channel centre. With the gate contact on top
+# alone the generator puts the channel 0.095 um below the cell's origin, so
+# the outline that Magic reports is checked against the expected one.
 proc device {name type w l x y {contacts both} {vias 1}} {
   global shapes nplus dev
   set top [expr {$contacts ne "bottom"}]
@@ -106,7 +106,7 @@ proc device {name type w l x y {contacts both} {vias 1}} {
   }
 }
 
-# Terminal positions of a placed device
+# Find a device's terminals
 proc column {name side} {
   global dev
   lassign $dev($name) x y w l
@@ -118,7 +118,7 @@ proc gate_pad {name side} {
   return [expr {$y + ($side eq "top" ? 1 : -1) * ($w / 2.0 + 0.22)}]
 }
 
-# Draw a tie ring whose contact centre line is the box, and note its sides
+# Draw a tie ring
 proc ring {kind x1 y1 x2 y2} {
   global shapes ties
   box values $x1 $y1 $x2 $y2
@@ -133,14 +133,14 @@ proc ring {kind x1 y1 x2 y2} {
   }
 }
 
-# Paint a wide line and keep it for the spacing report
+# Paint a wide rail
 proc rail {layer x1 y1 x2 y2} {
   global wide
   rect $layer $x1 $y1 $x2 $y2
   lappend wide [list $layer $x1 $y1 $x2 $y2]
 }
 
-# Label a net on metal in the top cell, as a port when given an index
+# Label a net or port
 proc net_label {name layer x y {index ""}} {
   rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
   box values $x $y $x $y
@@ -150,7 +150,7 @@ proc net_label {name layer x y {index ""}} {
   }
 }
 
-# Grid of the long-channel rows: contact columns of the 10 um devices
+# Set the grid of the long rows
 set pitch 10.38
 set c0 3.0
 for {set k 0} {$k <= 6} {incr k} {
@@ -164,14 +164,14 @@ set yb 9.1
 set rows {17.4 15.8 14.2 12.6}
 set ynbus [expr {$yb - 2.22}]
 
-# Arming sink and diode in one row, sharing diffusion; every gate is on P
+# Place the arming sink and diode
 puts "placing the arming sink and diode"
 for {set i 1} {$i <= 5} {incr i} {
   device MK_$i sg13_lv_nmos 1 10 [expr {$gate_x0 + ($i - 1) * $pitch}] $yc top 0
 }
 device MD sg13_lv_nmos 1 10 [expr {$gate_x0 + 5 * $pitch}] $yc top 0
 
-# Arming chain, four rows of six that fold back and forth, VDD at the top right
+# Place the folded arming chain
 puts "placing the arming chain"
 set index 1
 foreach y $rows direction {-1 1 -1 1} {
@@ -182,14 +182,14 @@ foreach y $rows direction {-1 1 -1 1} {
   }
 }
 
-# Copy, gate pull-down and injector
+# Place the copy, pull-down and injector
 puts "placing the copy, the gate pull-down and the injector"
 device MI sg13_hv_pmos 4 1 4.5 $yb
 device MG sg13_lv_pmos 1 2 9.5 $yb
 device MS1_2 sg13_lv_pmos 1 8 16.2 $yb top 0
 device MS1_1 sg13_lv_pmos 1 8 24.58 $yb top 0
 
-# Rings: substrate around the nMOS row, one n-well around the rest
+# Draw the rings and rails
 puts "drawing the substrate and n-well rings"
 set sub_ring [list [expr {$c0 - 1.3}] [expr {$yc - 1.8}] [expr {$contact_x(6) + 1.6}] [expr {$yc + 1.9}]]
 set well_ring [list [expr {$c0 - 1.3}] 5.65 [expr {$contact_x(6) + 1.9}] 19.2]
@@ -200,7 +200,7 @@ lassign $well_ring well_left well_bottom well_right well_top
 rail metal1 $c0 [expr {$sub_bottom - 0.3}] $contact_x(6) [expr {$sub_bottom + 0.3}]
 rail metal1 $c0 [expr {$well_top - 0.3}] $contact_x(6) [expr {$well_top + 0.3}]
 
-# Meet the Metal1 area rule on the inner contacts of the thin chain
+# Extend inner contacts for M1.d
 puts "wiring the arming chain"
 foreach y $rows {
   for {set k 1} {$k <= 5} {incr k} {
@@ -223,9 +223,8 @@ foreach {upper lower x contact} [list $row1 $row2 $xn $contact_x(0) $row3 $row4 
 }
 stub $contact_x(6) $well_right $row1
 
-# Gate bars on Metal2 over the top pads, joined on the right to the chain's
-# end. Metal2 between two close via pads is as wide as the pads, which
-# leaves no notch.
+# Join each row's gates to P. Metal2 between two close via pads is as wide
+# as the pads, which leaves no notch (M2.b).
 foreach y $rows {
   set pad [expr {$y + 0.37}]
   rect metal2 [expr {$c0 + 0.3}] [expr {$pad - 0.145}] [expr {$xp + 0.15}] [expr {$pad + 0.145}]
@@ -236,7 +235,7 @@ wire metal2 $xp [expr {$row4 - 0.6}] $xp [expr {$row1 + 0.37}]
 wire metal2 $xp [expr {$row4 - 0.6}] $xp [expr {$row4 + 0.37}] 0.4
 via via2 metal2 metal3 $xp [expr {$row4 - 0.6}]
 
-# Arming row: P to the gate bar and down from the chain, VSS to the rail, N out
+# Wire the arming row
 puts "wiring the arming sink"
 set pad [expr {$yc + 0.72}]
 rect metal2 [expr {$c0 + 0.3}] [expr {$pad - 0.145}] [expr {$xp + 0.15}] [expr {$pad + 0.145}]
@@ -251,7 +250,7 @@ wire metal1 $xn $yc $contact_x(0) $yc
 stack 1 3 $xn $yc
 wire metal3 $xn $yc $xn $ynbus
 
-# N bus on Metal3 below the copy: injector gate, pull-down gate, copy drain
+# Wire N on Metal3
 puts "wiring N, VG and the supplies"
 set copy_n [column MS1_2 left]
 set copy_vdd [column MS1_1 right]
@@ -262,7 +261,7 @@ wire metal2 [lindex $dev(MG) 0] [gate_pad MG bottom] [lindex $dev(MG) 0] $ynbus
 via via2 metal2 metal3 [lindex $dev(MG) 0] $ynbus
 wire metal3 $xn $ynbus $copy_n $ynbus
 
-# VG from the pull-down's source to the copy's gate bar
+# Wire VG
 set pull_vg [column MG right]
 set copy_gates [gate_pad MS1_2 top]
 rect metal2 [expr {[lindex $dev(MS1_2) 0] - 3.89}] [expr {$copy_gates - 0.145}] \
@@ -272,8 +271,7 @@ wire metal3 $pull_vg $yb $pull_vg $copy_gates
 wire metal3 $pull_vg $copy_gates [lindex $dev(MS1_2) 0] $copy_gates
 via via2 metal2 metal3 [lindex $dev(MS1_2) 0] $copy_gates
 
-# Supplies: copy and injector sources to the n-well ring, pull-down drain
-# down to the substrate ring on Metal4
+# Wire the supplies
 rect metal1 [expr {$copy_vdd - 0.13}] $well_bottom [expr {$copy_vdd + 0.13}] $yb
 wire metal1 $well_left $yb [column MI left] $yb
 set pull_vss [column MG left]
@@ -282,7 +280,7 @@ wire metal4 $pull_vss $yb $pull_vss [expr {$yc + 1.4}]
 stack 1 4 $pull_vss [expr {$yc + 1.4}]
 wire metal1 $pull_vss [expr {$yc + 1.4}] $pull_vss $sub_top
 
-# Label the ports in schematic order, then the inner nets
+# Label ports and inner nets
 puts "labelling the ports"
 net_label VDD metal1 [expr {$c0 + 3}] [expr {$well_top + 0.2}] 1
 net_label VSS metal1 [expr {$c0 + 3}] [expr {$sub_bottom - 0.2}] 2
@@ -291,7 +289,7 @@ net_label VX metal2 [column MI right] $yb 4
 net_label N metal3 [expr {$xn + 4}] $ynbus
 net_label P metal3 $xp [expr {$yb + 1}]
 
-# Report the distance from N+ to the nearest substrate tie (LU.b, 20 um)
+# Report N+ to tie distance (LU.b)
 proc tie_distance {x y} {
   global ties
   set best 1e9
@@ -314,7 +312,7 @@ foreach area $nplus {
 }
 puts [format "LU.b: largest distance from N+ to a substrate tie %.2f um (limit 20 um)" $worst]
 
-# Report the space beside each wide line against the wide-metal rules
+# Report spaces beside wide lines
 array set wide_rule {
   metal1 {0.3 0.22 10 0.6} metal2 {0.39 0.24 10 0.6} metal3 {0.39 0.24 10 0.6}
   metal4 {0.39 0.24 10 0.6} metal5 {0.39 0.24 10 0.6} metal7 {5 5 50 5}
@@ -343,7 +341,7 @@ foreach layer {metal2 metal3 metal4 metal5 metal7} {
   }
 }
 
-# Save the cell and its device subcells
+# Save the cell and devices
 select top cell
 puts "exc_startup: [box width] x [box height] um"
 cellname delete (UNNAMED)

@@ -40,8 +40,9 @@ and a sink. A make-before-break bridge reverses it through the sensor at
 Every figure below comes from the schematic (xschem leaf cells, the Yosys
 netlist of the sequencer and estimated wire loads) simulated in ngspice 45.
 They come from the last run of `signoff run signoff/exciter.toml` made by
-`.ci/run` (`make check`) on a clean clone on 2026-12-25. Nothing is drawn or extracted yet, so no
-figure is signed off.
+`.ci/run` (`make check`) on a clean clone on 2026-12-25. Since then the
+reference OTA and start-up have been drawn (design notes), but the rest is
+not, so no figure is signed off.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -97,13 +98,14 @@ notes keep what was tried, and every open row is listed in
 ## Using it
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, and these tools on the path:
-ngspice 45, xschem, Yosys, Icarus Verilog, tclsh with tcllib, ImageMagick with the DejaVu
+ngspice 45, xschem, Magic 8.3, Yosys, Icarus Verilog, tclsh with tcllib, ImageMagick with the DejaVu
 fonts, and `signoff`, the sign-off command that judges every row. Only a
 run that ends in SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make demo` | netlists the cells, synthesises the sequencer, runs the excite bench at tt and plots the sensor voltage in `doc/plots/excite_tt.png` |
+| `make demo` | netlists the cells, draws the reference OTA and start-up, synthesises the sequencer, runs the excite bench at tt and plots the sensor voltage in `doc/plots/excite_tt.png` |
+| `make layout` | draws the reference OTA and start-up in Magic into `build/layout` |
 | `make check` | runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints the pending list |
 
 `make plots` draws the datasheet's plots from the last check, `make
@@ -147,6 +149,7 @@ corners and both COM loads.
 ## Layout
 
 The repository holds sources only. Cells are in `cells/` (xschem), the
-sequencer in `rtl/`, the two hand-written levels above the cells in
-`spice/`, and the benches in `benches/`. The design notes, the design review
+sequencer in `rtl/`, the Magic scripts of the drawn cells in `layout/`, the
+two hand-written levels above the cells in `spice/`, and the benches in
+`benches/`. The design notes, the design review
 table and the datasheet are in `doc/`.
