@@ -250,15 +250,26 @@ puts [format "LU.b: largest distance from N+ to a substrate tie %.2f um (limit 2
 
 # Report spaces beside wide lines
 array set wide_rule {
-  metal1 {0.3 0.22 10 0.6} metal2 {0.39 0.24 10 0.6} metal3 {0.39 0.24 10 0.6}
-  metal4 {0.39 0.24 10 0.6} metal5 {0.39 0.24 10 0.6} metal7 {5 5 50 5}
+  metal1 {Metal1 {M1.e 0.3 1 0.22} {M1.f 10 10 0.6}}
+  metal2 {Metal2 {M2.e 0.39 1 0.24} {M2.f 10 10 0.6}}
+  metal3 {Metal3 {M3.e 0.39 1 0.24} {M3.f 10 10 0.6}}
+  metal4 {Metal4 {M4.e 0.39 1 0.24} {M4.f 10 10 0.6}}
+  metal5 {Metal5 {M5.e 0.39 1 0.24} {M5.f 10 10 0.6}}
+  metal7 {TopMetal2 {TM2.bR 5 50 5}}
 }
 foreach line $wide {
   lassign $line layer x1 y1 x2 y2
-  lassign $wide_rule($layer) over space far_over far_space
   set width [expr {min($x2 - $x1, $y2 - $y1)}]
   set length [expr {max($x2 - $x1, $y2 - $y1)}]
-  set need [expr {$width > $far_over && $length > $far_over ? $far_space : $space}]
+  set rule "none"
+  set need 0
+  foreach candidate [lrange $wide_rule($layer) 1 end] {
+    lassign $candidate name over run space
+    if {$width > $over && $length > $run} {
+      set rule $name
+      set need $space
+    }
+  }
   set nearest 1e9
   foreach other $shapes($layer) {
     lassign $other a b c d
@@ -267,13 +278,13 @@ foreach line $wide {
     if {$dx <= 0 && $dy <= 0} continue
     set nearest [expr {min($nearest, hypot(max($dx, 0), max($dy, 0)))}]
   }
-  set verdict [expr {$width > $over && $nearest < $need ? "too close" : "clear"}]
-  puts [format "wide %s %.2f x %.2f um at (%.2f, %.2f): smallest space %.2f um, rule %.2f um, %s" \
-      $layer [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 $y1 $nearest $need $verdict]
+  set verdict [expr {$nearest < $need ? "too close" : "clear"}]
+  puts [format "wide %s %.2f x %.2f um at (%.2f, %.2f): smallest space %.2f um, %s asks %.2f um, %s" \
+      [lindex $wide_rule($layer) 0] [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 $y1 $nearest $rule $need $verdict]
 }
-foreach layer {metal2 metal3 metal4 metal5 metal7} {
+foreach layer [lsort [array names wide_rule]] {
   if {[lsearch -index 0 $wide $layer] < 0} {
-    puts "wide $layer: none drawn"
+    puts "wide [lindex $wide_rule($layer) 0]: none drawn"
   }
 }
 
