@@ -815,11 +815,14 @@ dummy at each end, inside an hv substrate ring. MLA and MLB share their VDD
 column in one row of lv pMOS with a dummy at each end, inside an n-well ring.
 Because each device is one instance, each pair is a mirror image about the
 cell's centre line and not a common centroid, which would need each device
-drawn in two halves. The start-up folds the 24 segments of MR into four rows
-of six that share diffusion and turn on Metal1 at the row ends. The five
-segments of MK and the diode MD share one row, with MD's source on MK_5's.
-Every gate in these two rows is on P, so a Metal2 bar over the top gate
-contacts joins them.
+drawn in two halves. The start-up folds the 24 segments of MR into eight
+rows of three that share diffusion and turn on Metal1 at the row ends. The
+five segments of MK and the diode MD fold into two rows of three in the
+same way, with MD's source on MK_5's. Every gate in these rows is on P, so
+a Metal2 bar over each row's top gate contacts joins them, and P runs down
+from the chain to the arming rows on Metal4. A first cut with the chain in
+four rows of six and the arming devices in one row of six (66.26 x 19.49
+um, 1291.4 um2) left a third of its n-well empty.
 
 The scripts print, from their own coordinates, the largest distance from
 N+ to a substrate tie and the space beside each wide line. They do not
@@ -829,14 +832,14 @@ replace the sign-off's DRC.
 Cell         Size (um)        Area (um2)   N+ to tie (um)  Wiring (fF)
 ===========  ===============  ===========  ==============  ===============
 exc_refota   39.22 x 21.72    857.0        6.22            30.0
-exc_startup  66.26 x 19.49    1291.4       1.65            90.8
+exc_startup  35.52 x 27.89    990.7        2.25            81.0
 ===========  ===============  ===========  ==============  ===============
 
 The only wide lines are the 0.6 um Metal1 rails over the rings, with at
 least 0.75 um beside them (M1.e asks for 0.22 um). The wiring on each net
 agrees with the estimates that the schematics carried on VG (4.0 against
-5 fF) and N (3.9 against 5 fF). MIRROR carries 12.8 fF, against 5 fF, and
-P carries 73.9 fF, of which 46.6 fF is to VDD, where no load was estimated.
+5 fF) and N (4.2 against 5 fF). MIRROR carries 12.8 fF, against 5 fF, and
+P carries 65.0 fF, of which 43.0 fF is to VDD, where no load was estimated.
 
 Each cell has one bench on its own, at the core's operating point, with VX
 from one M1 unit at 150 nA and VG from one pMOS mirror unit at 120 nA. The
@@ -861,9 +864,9 @@ signoff/exciter.toml refcore --corner tt --samples 0``, with and without
 ======  ===================  ===================  ==============================
 Corner  Schematic (us)       Extracted (us)       Course, extracted
 ======  ===================  ===================  ==============================
-tt      19.7                 35.4                 falls back once, restarts, holds
+tt      19.7                 36.2                 falls back once, restarts, holds
 slow    17.0                 13.5                 holds
-fast    20.2                 19.6                 falls back once, restarts, holds
+fast    20.2                 19.9                 falls back once, restarts, holds
 ======  ===================  ===================  ==============================
 
 These are the settling times of ``refstart`` (``signoff sim
@@ -872,7 +875,16 @@ signoff/exciter.toml refstart --corner C --samples 0``, with and without
 after its peak, to 36% of its final value at tt, but never to zero. With
 the drawn cells the core overshoots at tt and fast, falls to its
 zero-current state and restarts when the arming sink pulls N low again.
-The row still holds, with 15 us to spare at tt.
+The row still holds, with 14 us to spare at tt.
+
+The start-up's wiring causes the fall. With the extracted OTA alone the
+settling time at tt is 19.6 us, and with the extracted start-up alone it is
+35.2 us. The schematic start-up with 46.6 fF from P to VDD and 24.8 fF from
+P to VSS added (the first cut's extracted values) gives 33.4 us with the
+same fall. The supply ramp couples into P through that capacitance, which
+keeps the arming sink and the injector on for longer, and the core
+overshoots to 350 nA against 270 nA. Less capacitance from P to VDD is the
+next thing to try in the layout.
 
 Thick oxide too narrow around the hv substrate ring (TGO.f)
    With the hv substrate ring 1.2 um from the OTA's input pair, DRC found a
