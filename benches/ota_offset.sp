@@ -2,15 +2,15 @@ Reference OTA offset and gain at the core's operating point
 vsupply VDD 0 {vdd}
 vground VSS 0 0
 
-* VX from one unit of the core's diode M1 at its share of the 1.2 uA core current
+* Set VX with one unit of the core's diode M1 at its share of the core current
 ibias VDD VX 150n
 XM1 VX VX VSS VSS sg13_hv_nmos w=10u l=4u ng=1 m=1
 
-* VG wanted by one unit of the core's pMOS mirror at its share
+* Set the wanted VG with one unit of the core's pMOS mirror at its share
 XMP VGREF VGREF VDD VDD sg13_lv_pmos w=2u l=8u ng=1 m=1
 iref VGREF VSS 120n
 
-* VY stepped about VX, and VG loaded by the gates of MP1 to MP4
+* Step VY about VX and load VG with the gates of MP1 to MP4
 vdiff VY VX 0
 Xota VDD VSS VX VY VG exc_refota
 XLOAD VDD VG VDD VDD sg13_lv_pmos w=2u l=8u ng=1 m=41

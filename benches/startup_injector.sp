@@ -2,15 +2,16 @@ Reference start-up injector with the core off and on
 vsupply VDD 0 {vdd}
 vground VSS 0 0
 
-* VX level from one unit of the core's diode M1 at its share of the core current
+* Set the VX level with one unit of the core's diode M1 at its share
 ibias VDD VXREF 150n
 XM1 VXREF VXREF VSS VSS sg13_hv_nmos w=10u l=4u ng=1 m=1
 
-* VG level of the running core, from one unit of its pMOS mirror
+* Set the running core's VG with one unit of its pMOS mirror
 XMP VGREF VGREF VDD VDD sg13_lv_pmos w=2u l=8u ng=1 m=1
 iref VGREF VSS 120n
 
-* Core off: VG at the supply. Core on: VG at the mirror's level. VX held in both.
+* Hold VX in two copies, with VG at the supply (core off) and at the
+* mirror's level (core on)
 exoff VXOFF 0 VXREF 0 1
 Xoff VDD VSS VDD VXOFF exc_startup
 egon VGON 0 VGREF 0 1
