@@ -12,6 +12,8 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CELLS := exc_refcore exc_refota exc_startup exc_bias exc_source exc_sink \
          exc_bridge exc_buffer exc_middiv
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+LAYOUTS := exc_refcore exc_refota exc_startup
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
@@ -30,15 +32,13 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q '^\*\*.subckt' $@ || { echo "$@ is not a subcircuit"; exit 1; }
 
-# Draw the cells that have a layout script
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
-
-layout: $(LAYOUTS)
+# Draw the leaf layouts in Magic. Magic reads the end of stdin and quits
+# if a script stops on an error, and the script removes its old cell first.
+layout: $(LAYOUTS:%=build/layout/%.mag)
 
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
 
 # Type out the generated schematics again
