@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout seq demo plots test check clean schematics reversal-compare startup-reset crossings
+.PHONY: all netlist layout pictures seq demo plots test check clean schematics reversal-compare startup-reset crossings
 
 all: netlist layout seq
 
@@ -32,7 +32,9 @@ build/cells/%.spice: cells/%.sch
 
 # Draw the cells that have a layout script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+DRAWN := $(filter-out picture,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(DRAWN:%=build/layout/%.mag)
+PICTURES := $(DRAWN:%=doc/plots/%_layout.png)
 
 layout: $(LAYOUTS)
 
@@ -40,6 +42,12 @@ build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
+
+# Picture each drawn cell from its flattened layout
+pictures: layout $(PICTURES)
+
+doc/plots/%_layout.png: build/layout/%.mag layout/picture.tcl
+	tclsh layout/picture.tcl $* $@
 
 # Type out the generated schematics again
 schematics:
@@ -98,6 +106,7 @@ test:
 	tclsh tests/test_pwl.tcl
 	tclsh tests/test_reversal.tcl
 	tclsh tests/test_startup.tcl
+	tclsh tests/test_picture.tcl
 
 check: all test
 	@status=0; for config in $(CONFIGS); do \

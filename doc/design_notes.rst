@@ -823,10 +823,8 @@ The mirror also drew and passed LVS with MP3 as three branches of three in
 series (``mp3_branches`` and ``mp3_series`` at the top of the script), on a
 schematic changed for that check alone.
 
-The layout in ``doc/plots/exc_refcore_layout.png`` was rendered by KLayout
-from the GDS that ``signoff extract`` writes. Magic's PNM plot in batch
-takes its colours from the display styles, which load only with a display,
-and drew nothing but the n-well outlines.
+``doc/plots/exc_refcore_layout.png`` shows the drawn layout, not an
+extraction, and is made by ``make pictures`` (see Layout pictures).
 
 CC larger than the MIM generator allows
    The kit's cap_cmim generator limits W and L to 30 um and quietly draws a
@@ -880,3 +878,48 @@ One-point temperature sweep
    The ideal-amplifier bench first read its results as ``v(vx)[0]`` after
    ``dc temp 27 27 1``. A one-point sweep leaves scalars, which ngspice
    refuses to index, so the bench reads them without an index.
+
+Layout pictures
+---------------
+
+``make pictures`` runs ``make layout`` and then draws
+``doc/plots/CELL_layout.png`` for every cell that has a script in
+``layout/``. ``layout/picture.tcl`` has Magic flatten the cell in batch and
+write the flat cell as CIF. Magic writes CIF with the kit's GDS output
+style, so the picture shows the mask layers as they go into the GDS, with
+the n-well that the hv and pMOS devices generate. Tcl then reads the boxes
+and polygons and paints n-well, Activ, GatPoly, Metal1 to Metal5, MIM,
+TopMetal1 and TopMetal2 from the bottom up, each as a translucent fill with
+a stronger edge, at about 800 pixels on the long side. A scale bar and the
+extent of the mask layers are drawn below the cell, and a tEXt chunk names
+the script and the cell. The extent is larger than Magic's box where the
+thick-oxide marker and the n-well reach past the drawn layers (exc_refcore
+is 129.50 by 264.65 um against 129.50 by 264.37 um). The same layout gives
+the same PNG, byte for byte.
+
+=============  ==========  ========  =================
+Cell           Pixels      Bytes     Time (whole run)
+=============  ==========  ========  =================
+exc_refcore    408 x 830   14,613    1.9 to 2.5 s
+=============  ==========  ========  =================
+
+The time is ``tclsh layout/picture.tcl exc_refcore
+doc/plots/exc_refcore_layout.png`` on one core, of which Magic takes about
+0.5 s. The script fails on a CIF command it does not read, on a CIF file cut
+short before its End command, and on a picture over 200 kB.
+
+Magic's PNM plot in batch
+   ``plot pnm`` under ``-dnull`` takes its colours from the display
+   styles, which load only with a display, and drew nothing but the n-well
+   outlines. The pictures are now painted in Tcl from Magic's CIF.
+
+The picture script taken for a cell
+   ``make layout`` ran every script in ``layout/`` in Magic, so it would
+   have run ``picture.tcl`` as a cell of its own. The Makefile now leaves
+   ``picture.tcl`` out of the drawn cells.
+
+A device cell that Magic cannot read
+   With a device cell missing from ``build/layout``, Magic prints "couldn't
+   be read", carries on, and writes the flat cell without the device. The
+   script stops on that message instead of drawing a cell with a device
+   missing.

@@ -112,6 +112,8 @@ transistor-level one and the two COM loads, `make startup-reset` starts
 the IP with RST_N held low through the supply ramp, and `make crossings`
 runs the crossed corners, a brown-out at slow and fast, loadreg at fast and
 the trim over the 30 mismatch samples, outside CI.
+`make pictures` draws the layout of each cell that has a script in
+`layout/` into `doc/plots/CELL_layout.png`, with Magic and Tcl alone.
 `.ci/run` installs the packages and calls `make check`.
 
 ## CPU time of each bench
