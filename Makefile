@@ -13,11 +13,12 @@ CELLS := exc_refcore exc_refota exc_startup exc_bias exc_source exc_sink \
          exc_bridge exc_buffer exc_middiv
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := exc_refcore exc_refota exc_startup
+PICTURES := $(LAYOUTS:%=doc/plots/%_layout.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout seq demo plots test check clean schematics reversal-compare startup-reset crossings
+.PHONY: all netlist layout pictures seq demo plots test check clean schematics reversal-compare startup-reset crossings
 
 all: netlist layout seq
 
@@ -40,6 +41,12 @@ build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
+
+# Picture each drawn cell from its flattened layout
+pictures: layout $(PICTURES)
+
+doc/plots/%_layout.png: build/layout/%.mag layout/picture.tcl
+	tclsh layout/picture.tcl $* $@
 
 # Type out the generated schematics again
 schematics:
@@ -98,6 +105,7 @@ test:
 	tclsh tests/test_pwl.tcl
 	tclsh tests/test_reversal.tcl
 	tclsh tests/test_startup.tcl
+	tclsh tests/test_picture.tcl
 
 check: all test
 	@status=0; for config in $(CONFIGS); do \
