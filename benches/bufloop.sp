@@ -28,12 +28,16 @@ cpad_exc exc 0 1p
 cpad_com com 0 1p
 cload com 0 {cload_pf * 1p}
 
+* Release the start-up and seat the core, as in the refloop bench
+.nodeset v(xstart.n)={vdd} v(xcore.vh)=0.8 v(xcore.vs)=0.07
+
 .control
 set num_threads=1
 
-* Operating points: Newton, then gmin and source stepping, then a 300 us supply
-* ramp, as in the other benches
-optran 0 1 1 100n 300u 100u
+* Turn off the transient operating point. A zero optran step deselects it, so
+* an operating point that gmin and source stepping miss stops the run. Plain
+* Newton is skipped, because at slow gmin stepping fails after it.
+optran 0 1 1 0 0 0
 
 * Check the operating point
 op

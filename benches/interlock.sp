@@ -33,10 +33,10 @@ cpad_com com 0 1p
 .control
 set num_threads=1
 
-* Start from a supply ramp, as the match bench does, and judge the mirror
-* outputs after the slowest start-up. The step is held to 20 ns, because at
-* slow a longer step through the start-up's release ends in "timestep too
-* small".
+* Start from a supply ramp with uic, as the match bench does, not from an
+* operating point, and judge the mirror outputs after the slowest start-up.
+* The step is held to 20 ns, because at slow a longer step through the
+* start-up's release ends in "timestep too small".
 tran 100n 100u 0 20n uic
 let source_offset = abs(v(xdut.isrc) - v(com)) * 1e3
 let sink_offset = abs(v(xdut.isnk) - v(com)) * 1e3

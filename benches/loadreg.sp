@@ -5,14 +5,14 @@ vsupply supply 0 {vdd}
 rsupply supply vdd_pin 1
 
 * Code 16 on the pins through 100 Ohm, and the bridge phases as a tester drives
-* them. The dc values give the positive polarity; the transient pulses flip it.
+* them, first in the positive polarity
 rtrim0 trim0 0 100
 rtrim1 trim1 0 100
 rtrim2 trim2 0 100
 rtrim3 trim3 0 100
 rtrim4 trim4 vdd_pin 100
-vpositive positive 0 dc {vdd} pulse({vdd} 0 5u 10n 10n 1 2)
-vnegative negative 0 dc 0 pulse(0 {vdd} 5u 10n 10n 1 2)
+vpositive positive 0 dc {vdd}
+vnegative negative 0 dc 0
 
 * SRC_EXC and SNK_DUMP follow the positive phase, SRC_DUMP and SNK_EXC the negative one
 Xdut vdd_pin 0 trim0 trim1 trim2 trim3 trim4 exc com positive negative negative positive exc_analog
@@ -28,6 +28,9 @@ cpad_com com 0 1p
 * The corner's supply for the control section
 .csparam corner_vdd = {vdd}
 
+* Seed the operating points
+.include benches/analog_nodesets.inc
+
 * The output cascodes, whose headroom sets the load range
 .save v(exc) v(com)
 .save @n.xdut.xsource.xmcfx.nsg13_lv_pmos[vds] @n.xdut.xsource.xmcfx.nsg13_lv_pmos[vdss]
@@ -36,10 +39,13 @@ cpad_com com 0 1p
 .control
 set num_threads=1
 
-* Operating points: Newton, then gmin and source stepping, then a 300 us supply
-* ramp. At tt Newton and the stepping fail on the start-up circuit, and a shorter
-* ramp leaves VMID unsettled; at slow the ramp fails and gmin stepping serves.
-optran 0 1 1 100n 300u 100u
+* Turn off the transient operating point. A zero optran step deselects it, so
+* a sweep start that Newton and the stepping methods miss stops the run.
+optran 1 1 1 0 0 0
+
+* Tighten the tolerance for the sweeps. At the default the first point of a sweep
+* settles only to about 0.03% of the current, which is most of the spread.
+option reltol=1e-5
 
 * Sweep the sensor from 1 to 50 kOhm for each polarity at code 16; each point
 * starts from the last one, and each sweep is its own plot, so the figures pass
@@ -55,12 +61,9 @@ echo "headroom: source cascode VDS - VDSsat $&margin_low V at 1 kOhm, $&margin_h
 let change_positive = 100 * (vecmax(positive) - vecmin(positive)) / positive[9]
 set change_positive = $&change_positive
 
-* Flip the pulses' first values too: where Newton fails, ngspice's transient
-* operating point starts the phases from them and not from the dc values
+* Negative polarity
 alter vpositive dc = 0
 alter vnegative dc = $&corner_vdd
-alter @vpositive[pulse] = [ 0 0 5u 10n 10n 1 2 ]
-alter @vnegative[pulse] = [ $&corner_vdd $&corner_vdd 5u 10n 10n 1 2 ]
 dc rsensor 1k 50k 1k
 let resistance = 1k + 1k * vector(50)
 let negative = -(v(exc) - v(com)) / resistance

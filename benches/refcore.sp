@@ -10,6 +10,10 @@ XLOAD LOAD LOAD VSS VSS sg13_lv_nmos w=1u l=10u ng=1 m=1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* Turn off the transient operating point. A zero optran step deselects it, so
+* an operating point that Newton and the stepping methods miss stops the run.
+optran 1 1 1 0 0 0
 save i(vmeter) v(vx) v(vy) v(vg) v(xcore.vs) v(xcore.vh) v(xstart.n)
 save @n.xcore.xm3_1.nsg13_lv_nmos[ids]
 save @n.xcore.xmp1_1.nsg13_lv_pmos[ids] @n.xcore.xmp1_2.nsg13_lv_pmos[ids] @n.xcore.xmp1_3.nsg13_lv_pmos[ids] @n.xcore.xmp1_4.nsg13_lv_pmos[ids] @n.xcore.xmp1_5.nsg13_lv_pmos[ids] @n.xcore.xmp1_6.nsg13_lv_pmos[ids] @n.xcore.xmp1_7.nsg13_lv_pmos[ids] @n.xcore.xmp1_8.nsg13_lv_pmos[ids] @n.xcore.xmp1_9.nsg13_lv_pmos[ids] @n.xcore.xmp1_10.nsg13_lv_pmos[ids]

@@ -25,6 +25,10 @@ vstep VXOTA VX dc 0 pulse(0 1m 2u 1n 1n 1 2)
 set num_threads=1
 save all
 
+* Turn off the transient operating point. A zero optran step deselects it, so
+* an operating point that Newton and the stepping methods miss stops the run.
+optran 1 1 1 0 0 0
+
 * Inject a voltage
 echo "voltage injection"
 ac dec 40 1m 100meg

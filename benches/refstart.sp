@@ -16,7 +16,9 @@ XLOAD LOAD LOAD VSS VSS sg13_lv_nmos w=1u l=10u ng=1 m=1
 set num_threads=1
 save i(vmeter) v(vdd) v(vx) v(vg) v(xcore.vh) v(xstart.n)
 
-* Limit the step to 1 ns throughout, so the release cannot hide behind a long step
+* Start from zero with uic and no operating point, since the start-up from the
+* supply ramp is what the bench measures. Limit the step to 1 ns throughout, so
+* the release cannot hide behind a long step.
 echo "ramping the supply, 60 us with a 1 ns step limit"
 tran 1n 60u 0 1n uic
 let ir = i(vmeter)

@@ -24,6 +24,9 @@ cpad_com com 0 1p
 
 .include spice/exc_analog.spice
 
+* Seed the operating points
+.include benches/analog_nodesets.inc
+
 .save i(vprobe) v(supply)
 
 * The corner's supply for the control section
@@ -32,10 +35,9 @@ cpad_com com 0 1p
 .control
 set num_threads=1
 
-* Operating points: Newton, then gmin and source stepping, then a 300 us supply
-* ramp. At tt Newton and the stepping fail on the start-up circuit, and a shorter
-* ramp leaves VMID unsettled; at slow the ramp fails and gmin stepping serves.
-optran 0 1 1 100n 300u 100u
+* Turn off the transient operating point. A zero optran step deselects it, so
+* an operating point that Newton and the stepping methods miss stops the run.
+optran 1 1 1 0 0 0
 
 * Positive polarity
 tran 5n 12u

@@ -37,13 +37,15 @@ cpad_com com 0 1p
 
 .include spice/exc_analog.spice
 
+* Seed the operating points
+.include benches/analog_nodesets.inc
+
 .control
 set num_threads=1
 
-* Operating points: Newton, then gmin and source stepping, then a 300 us supply
-* ramp. At tt Newton and the stepping fail on the start-up circuit, and a shorter
-* ramp leaves VMID unsettled; at slow the ramp fails and gmin stepping serves.
-optran 0 1 1 100n 300u 100u
+* Turn off the transient operating point. A zero optran step deselects it, so
+* an operating point that Newton and the stepping methods miss stops the run.
+optran 1 1 1 0 0 0
 
 * Count through every code at 27 C and 1.2 V
 set corner_temp = $temp
@@ -127,9 +129,8 @@ alter vtrim3 dc = $&bit3
 alter vtrim4 dc = $&bit4
 
 * Sweep temperature for each polarity at the corner's supply, from 90 C down in
-* 1 K steps, so that each point starts from the last one. The first points
-* start from the supply-ramp operating point, which has not fully settled, and
-* are run from 90 C only to lead in: the figures use 85 C to -20 C.
+* 1 K steps, so that each point starts from the last one. The figures use 85 C
+* to -20 C.
 option temp=$corner_temp
 alter vsupply dc = $&corner_vdd
 alter vpositive dc = $&corner_vdd

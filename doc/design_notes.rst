@@ -796,3 +796,103 @@ Mismatch samples stop in their supply ramp (open)
    1.16%; schematic, ``signoff sim signoff/exciter.toml match --samples
    30``). That the start-up's release depends on the time step is a fault
    of the start-up circuit, which is redesigned with the reference.
+
+Operating points without the transient fallback
+-----------------------------------------------
+
+Every deck bench that needs an operating point now reaches it by Newton or
+by gmin or source stepping. Each such deck turns ngspice's transient
+operating point off with ``optran 1 1 1 0 0 0`` (a zero step deselects it),
+so an operating point or sweep start that the other methods miss stops the
+run. The earlier ``optran 0 1 1 100n 300u 100u`` also skipped plain Newton,
+since a first field of 0 means no initial iteration, and the refcore and
+refloop decks, which had no optran line, kept ngspice's default fallback of
+10 us.
+
+The trim, ripple and loadreg benches include ``benches/analog_nodesets.inc``,
+89 nodesets taken from the slow corner's state in the positive polarity: the start-up released (N at VDD) with every node of its MR chain,
+the core and its OTA, the mirror bias with both start-up boosts idle, the
+decode of code 16, and the mirror outputs and COM. The bufloop bench sets
+N, VH and VS as the refloop bench does and skips plain Newton. The
+interlock, match and refstart benches start from a supply ramp with
+``uic``, which is part of what they test, and have no operating point.
+
+Methods, from the ngspice log of each run (schematic, ``signoff sim
+signoff/exciter.toml BENCH --corner C --samples 0``, runs before the change
+in ``/tmp/op_runs/BENCH_C`` and after it in ``/tmp/op_after/BENCH_C``, the
+loadreg runs after it in ``/tmp/op_after2/loadreg_C``):
+
+=======  ==============================  ==============================
+Bench    Before, tt / slow / fast        After, tt / slow / fast
+=======  ==============================  ==============================
+trim     gmin / gmin / gmin              gmin / gmin / gmin
+ripple   gmin / fallback (negative) /    Newton / Newton / Newton
+         gmin
+loadreg  gmin / fallback / gmin          Newton / Newton / Newton
+bufloop  gmin / gmin / gmin              gmin / gmin / gmin
+refloop  gmin / gmin / gmin              gmin / gmin / gmin
+refcore  gmin / gmin / gmin              gmin / gmin / gmin
+=======  ==============================  ==============================
+
+The trim bench's three operating points (code 0 at 27 C and 1.2 V, then
+each polarity at the chosen code and 90 C) lie away from the guesses, and
+gmin stepping finds them. The figures:
+
+===============================  =====================  =====================
+Figure, tt / slow / fast         Before                 After
+===============================  =====================  =====================
+Accuracy                         1.10 / 2.71 / 0.93%    1.10 / 2.71 / 0.93%
+Drift                            1.47 / 1.81 / 1.56%    1.48 / 1.81 / 1.57%
+Trim code                        12 / 13 / 11           12 / 13 / 11
+Trim step                        1.39 / 1.39 / 1.40%    1.39 / 1.39 / 1.39%
+Ripple                           0.44 / 0.44 / 0.44%    0.44 / 0.44 / 0.44%
+Load regulation                  0.016 / 0.022 /        0.016 / 0.014 /
+                                 0.089%                 0.088%
+Buffer margin at 50 pF           59.2 / 61.0 / 57.5     59.2 / 60.9 / 57.5
+Reference loop margin            61.7 / 52.3 / 69.8     61.7 / 52.3 / 69.8
+Bare-core drift                  1.44 / 1.55 / 1.49%    1.44 / 1.55 / 1.49%
+===============================  =====================  =====================
+
+The drift and the trim step move by up to 0.01 points, since the trim deck
+runs at the default tolerance and its gmin stepping now starts from the
+guesses. The buffer's margin at slow moves by 0.06 deg for the same reason
+(bufloop after the change in ``/tmp/op_after3/bufloop_C``). The interlock
+and refstart decks changed only in comments and give the README's figures
+again. The load regulation at slow moved from 0.022% to 0.014%. Through the
+fallback the positive sweep sat at 1.01750 uA, against 1.01639 uA at the
+operating point that Newton finds, so the fallback had left the circuit
+0.11% away from its DC solution, and the sweep carried that start along.
+
+Tries, in order (scratch decks of the loadreg circuit at slow, operating
+point at 1 kOhm):
+
+1. Nodesets on N, VH and VS alone, as in the refloop bench: dynamic and
+   true gmin stepping and source stepping all fail.
+2. Nodesets on VGP, VCP, VGN, VCN, IBUF and COM as well, and on the boost
+   detectors SDET and KDET: gmin stepping converges for an operating point
+   at 10 kOhm, and for the sweep start at 1 kOhm only with itl2 = 200, but
+   not for an operating point at 1 kOhm. Without SDET and KDET, or with
+   only VGP and VGN of the bias, every method fails. With source stepping
+   off, the last node voltages after gmin stepping are NaN on every node,
+   the same overshoot of the kit's PSP model that stops the sequencer at a
+   clock edge. Rejected as too close to chance.
+3. gminfactor = 2, or source stepping in 50 fixed steps: fail.
+4. Nodesets on all 560 nodes, from the slow state that the transient
+   fallback left: Newton converges at once. Left out in turn, the
+   start-up's MR chain and the top-level nets with the core are each
+   needed; the inner nodes of the bias cell's stacks and of the mirror
+   units are not. The remaining 89 let Newton converge at tt, slow and
+   fast in both polarities.
+5. 47 of them (the start-up, the core's and bias cell's outer nodes, SDET
+   and KDET, the outputs and COM), from the tt operating point: Newton
+   converges at fast, and every method fails at slow. The same from the
+   slow state, with the decode of code 16 added, still fails at slow.
+6. The bufloop bench with Newton first, with or without nodesets on N, VH
+   and VS: every method fails at slow. With plain Newton skipped, gmin
+   stepping converges at every corner.
+
+At the default reltol the first point of a loadreg sweep, solved from the
+guesses, settled to about 0.03% of the current, which made up most of the
+spread (0.041% at tt against 0.016%). The loadreg deck now runs its sweeps
+at reltol 1e-5, which takes 5 to 8 s a corner against 2.3 minutes at slow
+through the fallback.

@@ -264,12 +264,12 @@ name the run that made it.
        operating point only through ngspice's transient fallback.
      - major
      - Operating points that converge by Newton or stepping, with the
-       start-up circuit's state set where needed. With the rebuilt reference,
-       trim, refloop and bufloop converge by gmin stepping (refloop with
-       nodesets on the core). Open for ripple and loadreg, and for the analog
-       blocks as a whole with every method (design notes).
-     - signoff's notes on each bench: the check of 2026-12-25 notes the
-       fallback for ripple and loadreg only.
+       start-up circuit's state set where needed. Done: every deck turns the
+       fallback off, ripple and loadreg converge by Newton from nodesets on
+       the analog blocks, and trim, refloop, refcore and bufloop by gmin
+       stepping (design notes).
+     - The ngspice log of each bench at tt, slow and fast shows no
+       transient operating point.
    * - 25
      - The reversal bench spent 74% of its points in a 20 MHz pre-count, and
        the excite bench's trim search took 14 minutes.
