@@ -895,4 +895,10 @@ At the default reltol the first point of a loadreg sweep, solved from the
 guesses, settled to about 0.03% of the current, which made up most of the
 spread (0.041% at tt against 0.016%). The loadreg deck now runs its sweeps
 at reltol 1e-5, which takes 5 to 8 s a corner against 2.3 minutes at slow
-through the fallback.
+through the fallback. At the crossed corners, where loadreg found no
+operating point at slow_cold before, it now converges by Newton and gives
+0.014% at slow_cold and 0.091% at fast_hot (``signoff sim
+signoff/crossings/crossings.toml loadreg --corner C``, runs in
+``/tmp/op_after3/loadreg_x_C``). The DC solution at slow_cold equals the
+one at slow, because the two corners differ only in the kit's passive and
+bipolar models.
