@@ -49,6 +49,10 @@ XRM4_10 C4N9 CVH 0 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* Turn off the transient operating point. A zero optran step deselects it, so
+* an operating point that Newton and the stepping methods miss stops the run.
+optran 1 1 1 0 0 0
 save i(vmeter) v(vx) v(vy) v(vg) v(xcore.vs) v(xcore.vh) v(xstart.n)
 save @n.xrm3_1.nsg13_lv_nmos[ids] @n.xrmp1.nsg13_lv_pmos[ids] @n.xrm1.nsg13_hv_nmos[ids]
 save @n.xrm3_1.nsg13_lv_nmos[ige] @n.xrm3_2.nsg13_lv_nmos[ige] @n.xrm3_3.nsg13_lv_nmos[ige] @n.xrm3_4.nsg13_lv_nmos[ige] @n.xrm3_5.nsg13_lv_nmos[ige] @n.xrm3_6.nsg13_lv_nmos[ige]
