@@ -28,8 +28,8 @@
 .nodeset v(xdut.xcore.m3_n5)=0.0104 v(xdut.xcore.m4_n1)=0.2957 v(xdut.xcore.m4_n2)=0.2329
 .nodeset v(xdut.xcore.m4_n3)=0.1882 v(xdut.xcore.m4_n4)=0.1518 v(xdut.xcore.m4_n5)=0.1204
 .nodeset v(xdut.xcore.m4_n6)=0.0923 v(xdut.xcore.m4_n7)=0.0667 v(xdut.xcore.m4_n8)=0.0431
-.nodeset v(xdut.xcore.m4_n9)=0.0209 v(xdut.xcore.xcc.1)=0.6504 v(xdut.xcore.zero)=0.6284
-.nodeset v(xdut.xcore.xcb.1)=0.6504 v(xdut.xota.mirror)=0.6369 v(xdut.vx)=0.6283
+.nodeset v(xdut.xcore.m4_n9)=0.0209 v(xdut.xcore.zero)=0.6284
+.nodeset v(xdut.xota.mirror)=0.6369 v(xdut.vx)=0.6283
 .nodeset v(xdut.vg)=0.6504 v(xdut.vy)=0.6284 v(xdut.ir)=0.7038
 
 * Seat the mirror bias, with both start-up boosts idle

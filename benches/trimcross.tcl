@@ -27,9 +27,8 @@ set handle [open [file join $root benches trim.sp] r]
 set body [read $handle]
 close $handle
 set body [join [lrange [split $body \n] 1 end] \n]
-set include [file join $root spice exc_analog.spice]
-if {![regsub -line {^\.include\s+spice/exc_analog\.spice\s*$} $body ".include $include" body]} {
-    bench::fail "benches/trim.sp does not include spice/exc_analog.spice"
+if {![regsub -all -line {^\.include\s+((spice|benches)/\S+)\s*$} $body ".include $root/\\1" body]} {
+    bench::fail "benches/trim.sp includes nothing from the project"
 }
 
 # Run the trim with one pair of sections and return its figures

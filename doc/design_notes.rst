@@ -1159,3 +1159,111 @@ signoff/crossings/crossings.toml loadreg --corner C``, runs in
 ``/tmp/op_after3/loadreg_x_C``). The DC solution at slow_cold equals the
 one at slow, because the two corners differ only in the kit's passive and
 bipolar models.
+
+Trim at the crossed sections
+----------------------------
+
+The ``trimcross`` bench runs the trim deck as it stands with the kit's hv
+and lv sections crossed both ways at 27 C and 1.2 V. It finds one code in
+each crossing and gives that crossing's accuracy and drift, which the rows
+accuracy_crossed_hv_slow, accuracy_crossed_hv_fast, drift_crossed_hv_slow
+and drift_crossed_hv_fast hold to the specification's limits. On the
+schematic (``signoff sim signoff/exciter.toml trimcross --corner tt``):
+
+========================  ==========  ============  =========  ==========
+Crossing                  Trim code   Accuracy (%)  Drift (%)  Step (%)
+========================  ==========  ============  =========  ==========
+hv ss with lv ff          10          1.40          1.92       1.39
+hv ff with lv ss          14          2.94          2.25       1.39
+========================  ==========  ============  =========  ==========
+
+Start-up from the 1 ms ramp at slow (open)
+------------------------------------------
+
+With the 1 ms ramp at slow the sensor current comes within 1% of its
+settled value 105.0 us after the supply's 90% point, against a limit of
+100 us. The supply ramps at 1.14 V/ms, so the ramp ends 100 us after the
+90% point, and the current is still 1.1% low at that moment. It then
+settles with a time constant of about 8 us.
+
+Supply sensitivity is not the cause. DC sweeps at slow give 0.15% change
+in IR (bare core) and 0.3% in the sensor current (whole chain) between
+1.026 and 1.14 V (scratch decks, runs ``/tmp/s5/vsweep_slow`` and
+``/tmp/s5/asweep_slow``). A copy of the start-up deck with more nodes
+written out shows VDD - VG at 0.48893 V through the last 50 us of the ramp
+and at 0.48958 V once it ends, while the bias and mirror gates hold their
+places relative to their rails. The reference current is low during the
+ramp.
+
+The Miller capacitor causes it. VG follows VDD, so CC carries CC dVDD/dt
+(3.8 nA at 1.14 V/ms) through MZ into VY. M2 and M3 carry it on top of
+MP2's current, which lowers the core current by 0.34%. The lower core
+current lowers MP4's current and VH by 2.6 mV, which lowers M3's
+conductance, and that loop multiplies the error by about 3.3. A bare-core
+transient of the same ramp at slow (scratch deck, IR at 999 us against
+1099 us) gives -1.12%, with VS 0.19% low and M3's current 0.79% low. The
+first cut had met the 1 ms ramp with a 0.38 pF capacitor, and the
+capacitor grew to 3.0 pF for the loop's phase margin.
+
+Tries, bare core on the 1 ms ramp at slow (IR at 999 us against 1099 us):
+
+1. CB from VG to VX grown to CC's size (45 x 45 um), so that M1 carries
+   the same ramp current as M2: -0.80%, but the core then starts only
+   between 950 and 999 us, where it had started before 900 us. Rejected.
+2. A 0.59 pF capacitor from VG to VH, to lift VH during the ramp: -1.07%,
+   with the core still 15% low at 950 us. Rejected.
+3. The same at 1.16 pF: the core starts after the ramp ends and
+   overshoots by 33%. Rejected.
+
+The row stays listed with its best figure. A compensation whose ramp
+current does not enter the core's current nodes (the Miller current taken
+through a cascode into a low-impedance node) is the next thing to try.
+
+Reference spread, output copy in series
+---------------------------------------
+
+MP3, one lv pMOS unit against ten in MP1, was found to set about 1.7% of
+the 2.2% spread of IR over the mismatch samples. As three branches of three
+units in series, with the same ratio at nine times the area, the spread
+fell to 1.86% over 30 samples at tt, but the drift rose to 1.73% at tt and
+1.91% at slow, mostly at the cold end (``signoff sim signoff/exciter.toml
+refcore`` into ``/tmp/s5/core_mp3_mc`` and ``/tmp/s5/core_mp3_slow``). The
+single unit was kept, and reference_spread stays listed with 2.21%.
+
+Crossings with the rebuilt reference
+------------------------------------
+
+``make crossings`` was run again on 2026-12-25 with the third cut of the
+reference, on the schematic, before the core was drawn and before the
+operating points lost their transient fallback (runs in
+``build/crossings``):
+
+==============================  ================  ================
+Bench, figure                   slow_cold         fast_hot
+==============================  ================  ================
+refcore, IR                     116.1 nA          122.4 nA
+refcore, drift                  1.55%             1.54%
+refcore, spread (30 samples)    2.24%             2.17%
+refloop, phase margin           47.4 deg          76.9 deg
+bufloop at 50 pF, margin        57.3 deg          61.4 deg
+interlock, source and sink      7.2 and 10.6 mV   4.7 and 7.1 mV
+loadreg                         0.022%            0.089%
+startup, 1 us ramp              56.9 us           69.9 us
+==============================  ================  ================
+
+Every block starts and holds at both crossed corners, and loadreg now
+finds its operating point at slow_cold. The bare core misses the plan's
+drift and spread budgets there by as much as at slow and fast. The
+brown-out to 0.6 V for 10 us recovers within 1% in 54.0 us (slow) and
+69.6 us (fast) after the supply passes 90% on its way back. loadreg at
+fast gives 0.084%. The bare-core start-up over the 30 samples at tt holds
+in every sample, within 1% from 16.95 to 22.28 us, with 116.3 to 126.7 nA
+at 55 to 60 us.
+
+The trim over the 30 samples at tt brings 28 within 4% over temperature
+(accuracy from 0.83 to 2.72%, codes 8 to 15). Two samples (23 and 27) stop
+with "timestep too small" at 80 us in the trim transient, where all five
+trim pins switch from code 15 to 16, and count as failed. The largest step
+of the samples that ran is 1.506% (sample 12), and sample 24 gives 1.504%,
+both above the specification's 1.5%. The nominal step is 1.39%, so the
+mismatch of the trim groups adds about 0.1%. Both stay listed.
