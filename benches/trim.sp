@@ -44,8 +44,10 @@ cpad_com com 0 1p
 set num_threads=1
 
 * Turn off the transient operating point. A zero optran step deselects it, so
-* an operating point that Newton and the stepping methods miss stops the run.
-optran 1 1 1 0 0 0
+* an operating point that the stepping methods miss stops the run. Plain Newton
+* is skipped: with the drawn core at slow it leaves a state that gmin stepping
+* cannot recover, and gmin stepping alone converges at every corner.
+optran 0 1 1 0 0 0
 
 * Count through every code at 27 C and 1.2 V
 set corner_temp = $temp

@@ -130,9 +130,10 @@ name the run that made it.
      - Bare-core runs with hv slow and lv fast, and hv fast and lv slow,
        recorded in the design notes: the untrimmed reference current moves
        +24.5% and -34% from tt (schematic, a scratch run of the refcore deck
-       with the model sections crossed, not yet a committed bench), against a trim span of -22% and +21%. The case
-       holds and is open: the crossed-corner rows stand in the pending list
-       until the reference is resized for them.
+       with the model sections crossed), against a trim span of -22% and
+       +21%. Done with the rebuilt reference (row 14): the crossed sections
+       move the bare core to 1.039 and 0.957 of tt, and one trim brings each
+       crossing within 2.94% over temperature.
    * - 13
      - Every row can pass with no layout drawn, although the ripple row asks
        for the extracted core.
@@ -140,8 +141,11 @@ name the run that made it.
      - One drawn cell holds the reference core, its OTA and its start-up,
        with its own configuration of kind analog, and the ripple row uses its
        extracted netlist.
-     - The drawn core stands in the pending list, and the ripple row stays
-       pending until its extracted netlist exists.
+     - The three cells are drawn in Magic and pass DRC, LVS and extraction
+       in their own configuration (``exciter_core``), with one row on each
+       cell alone and a planted layout fault. Every bench of the exciter
+       configuration, the ripple row's included, simulates their extracted
+       netlists.
    * - 14
      - Cause of row 12. The current goes as 1/(Vov3 - n VT), 0.34%/mV at Vov3
        = 0.33 V, and Vov3 cannot exceed about the hv-to-lv threshold
@@ -154,8 +158,10 @@ name the run that made it.
        threshold sets only VX. Done: with the sections crossed the bare core
        holds 1.039 and 0.957 of tt.
      - Project rows ``reference_crossed_hv_slow`` and
-       ``reference_crossed_hv_fast`` on the refcross bench. The trim at both
-       crossed sections is not built yet (listed as ``crossed_corners``).
+       ``reference_crossed_hv_fast`` on the refcross bench, and
+       ``accuracy_crossed_hv_slow``, ``accuracy_crossed_hv_fast``,
+       ``drift_crossed_hv_slow`` and ``drift_crossed_hv_fast`` on the trim at
+       both crossed sections (``trimcross``).
    * - 15
      - M4 shares M1's gate and source, so IR = I_TD / (1 - a) multiplies the
        error of its share a by 2.2, with M1 at 0.6 um2. At tt and code 16 the
@@ -239,8 +245,8 @@ name the run that made it.
        ramp is the startup_reset bench, outside CI.
      - Row ``startup`` on the repaired bench; project rows
        ``bridge_interlock_source`` and ``bridge_interlock_sink`` with a
-       planted fault that the first catches. The brown-out run at slow and
-       fast is not built yet.
+       planted fault that the first catches. The brown-out at slow and fast
+       runs in ``make crossings``.
    * - 22
      - The whole circuit stops at a clock edge with "timestep too small",
        because the kit's MOS model has no Newton limiting and ngspice retries
@@ -293,8 +299,8 @@ name the run that made it.
        move the current by the threshold difference, because the lv threshold
        cancels between M3 and M4 (row 14). Done for the bare core.
      - Project rows ``reference_crossed_hv_slow`` and
-       ``reference_crossed_hv_fast``; the trim bench at both crossed sections
-       is not built yet.
+       ``reference_crossed_hv_fast``; rows ``accuracy_crossed_hv_slow`` and
+       ``accuracy_crossed_hv_fast`` on the trim at both crossed sections.
    * - 28
      - The first CPU table did not count two COM loads, two reset modes and a
        clock through the 1 ms ramp.
@@ -342,3 +348,21 @@ name the run that made it.
      - Project rows ``reference_start_time`` and ``reference_start_current``
        at every corner; the 30 samples in ``make crossings``; row
        ``mismatch`` on 30 of 30 samples.
+   * - 33
+     - While the supply ramps, the 3 pF Miller capacitor of the reference
+       loop carries CC dVDD/dt into VY, and the core's VH loop multiplies
+       the error about 3.3 times, so with the 1 ms ramp at slow the current
+       is 1.1% low until the ramp ends.
+     - major
+     - None kept yet: a larger balance capacitor and a capacitor on VH were
+       tried and rejected (design notes). A compensation whose ramp current
+       does not enter the core's current nodes is the next step.
+     - Row ``startup`` at slow with the 1 ms ramp (listed, 105.0 us).
+   * - 34
+     - Over the 30 mismatch samples the trim transient stops twice at the
+       code 15 to 16 edge, and two samples step by 1.504 and 1.506%.
+     - minor
+     - None yet. The nominal step is 1.39%, so the groups' mismatch adds
+       about 0.1%.
+     - The trim over the samples in ``make crossings`` (listed as
+       ``trim_mismatch``).
