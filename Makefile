@@ -106,6 +106,7 @@ test:
 	tclsh tests/test_reversal.tcl
 	tclsh tests/test_startup.tcl
 	tclsh tests/test_picture.tcl
+	tclsh tests/test_seqflow.tcl
 
 check: all test
 	@status=0; for config in $(CONFIGS); do \

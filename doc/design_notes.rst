@@ -1267,3 +1267,64 @@ trim pins switch from code 15 to 16, and count as failed. The largest step
 of the samples that ran is 1.506% (sample 12), and sample 24 gives 1.504%,
 both above the specification's 1.5%. The nominal step is 1.39%, so the
 mismatch of the trim groups adds about 0.1%. Both stay listed.
+
+Sequencer through the stock flow
+--------------------------------
+
+The sequencer is placed and routed by the kit's stock OpenROAD-flow-scripts
+from ``rtl/exc_seq.sv``, with the design configuration and constraints in
+``flow/exc_seq``. You run it with ``tclsh flow/seqflow.tcl DIR``, or as the
+seqflow bench, which runs it in the bench's own folder. The script runs the
+flow under ``DIR/orfs``, then opens the routed block in OpenROAD once for each
+of the flow's slow and fast Liberty corners, with only that corner's Liberty
+and the flow's final SDC loaded. Each session extracts the routed wires with
+the platform's OpenRCX rules and scales them by 1.11 at slow and 0.89 at
+fast, as sign-off does for this kit. It prints the figures only once
+every read has succeeded, and exits non-zero on a failed flow, a missing
+report or a line that it cannot parse.
+
+The constraints give the 1 MHz clock 0.2 ns of setup and 0.05 ns of hold
+uncertainty, 5% early and late derates, inputs driven by ``sg13g2_buf_4``,
+port delays of 0.1 to 2.0 ns in and 0 to 2.0 ns out, and 10 fF on each
+output. The flow repairs both Liberty corners (``CORNERS = slow fast``) with
+a hold margin of 0.1 ns, on a 95 um square die with a 60 um core at a
+placement density of 0.5. The clock tree keeps to the fanout limit of 8
+with clusters of 8 sinks and buffers every 100 um. The routing tracks are
+put on the cells' grid (0.48 um in x and 0.42 um in y on Metal1 to Metal5)
+with a layer adjustment of 0.3, since the platform's own tracks miss that
+grid and slow global routing about threefold.
+
+The flow synthesises 90 cells (15 ``sg13g2_dfrbpq_1``), inserts one tie
+cell and one hold buffer, and routes clean after four detailed-route
+iterations. Route violations count the detailed router's final report,
+which must agree with its log, plus antenna violations and unrouted signal
+nets found in the routed block. The figures below are from the routed
+layout, extracted as above, in the run ``signoff sim signoff/exciter.toml
+seqflow --out /tmp/seqflow_runs/try1`` on 2026-12-25:
+
+=====================  ===========  ===========  ===========
+Figure                 slow         fast         limit
+=====================  ===========  ===========  ===========
+Route violations       0            0            at most 0
+Setup slack (ns)       996.93       997.45       at least 0
+Hold slack (ns)        0.241        0.124        at least 0
+=====================  ===========  ===========  ===========
+
+The worst hold check at both corners is the removal of RST_N at the
+flip-flops' reset pins, and the worst setup path ends at an output port.
+The bench took 50 s and 59 s of CPU. With the flow's own SPEF, unscaled, at
+both corners the slacks were 996.95 and 997.45 ns for setup and 0.243 and
+0.123 ns for hold.
+
+Eight flow threads cost five times the CPU
+   Run with its default of one thread per core, the flow took 125 s and
+   312 s of CPU, mostly in global placement. The script now
+   passes ``NUM_CORES=2``, and the same run takes 53 s and 60 s of CPU with
+   the same slacks.
+
+An infinite slack passed as a number
+   Tcl's ``string is double`` takes ``Inf`` and ``NaN``, so a corner report
+   holding ``setup_slack_ns = INF`` was read as a figure. The report parser
+   now takes only plain decimals, and ``tests/test_seqflow.tcl`` checks the
+   case. The OpenROAD session already refuses an unconstrained slack
+   before it writes the report.

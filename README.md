@@ -63,6 +63,12 @@ not, so no figure is signed off.
 | startup, 1 ms ramp | at most 100 us | 61.5 us | 105.0 us | 51.0 us | startup |
 | reference_loop_margin | at least 45 deg | 61.7 deg | 52.3 deg | 69.8 deg | refloop |
 | buffer_loop_margin | at least 45 deg | 59.2 deg | 61.0 deg | 57.5 deg | bufloop, 50 pF on COM |
+| flow_violations, flow_setup_slack, flow_hold_slack | no violation, slacks at least 0 ns | | 0, 996.93 ns, 0.241 ns | 0, 997.45 ns, 0.124 ns | seqflow |
+
+The seqflow row is the sequencer routed by the stock OpenROAD flow and timed
+at the flow's slow and fast Liberty corners, from a later run of `signoff
+sim signoff/exciter.toml seqflow` (design notes, sequencer through the
+stock flow).
 
 The project's own rows hold the reference core to its budget and the
 bridge to its interlock:
@@ -98,7 +104,7 @@ notes keep what was tried, and every open row is listed in
 ## Using it
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, and these tools on the path:
-ngspice 45, xschem, Magic 8.3, Yosys, Icarus Verilog, tclsh with tcllib, ImageMagick with the DejaVu
+ngspice 45, xschem, Magic 8.3, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`, tclsh with tcllib, ImageMagick with the DejaVu
 fonts, and `signoff`, the sign-off command that judges every row. Only a
 run that ends in SIGNOFF PASS is signed off.
 
