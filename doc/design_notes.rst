@@ -765,12 +765,13 @@ Whole circuit with the rebuilt reference
    The start-up then gives 29.9, 57.6 and 57.6 us with the 1 us ramp, and
    61.5, 105.0 and 51.0 us with the 1 ms ramp (schematic, ``signoff sim
    signoff/exciter.toml startup --at ramp_us=R`` at each corner). Slow
-   misses with the 1 ms ramp, because the rebuilt core's current still
-   rises about 1% over the last 10% of the supply there, where MP4 runs
-   short of headroom, and the first cut, with less supply sensitivity,
-   had settled before the clock started. The row stays listed.
+   misses with the 1 ms ramp, because the rebuilt core's current is still
+   about 1% low as the ramp ends. That was first put down to MP4's
+   headroom, and a later run found the Miller capacitor's ramp current
+   instead (start-up from the 1 ms ramp at slow, below). The row stays
+   listed.
 
-Reversal from an operating point in park (open)
+Reversal from an operating point in park, first attempt
    The plan starts the reversal bench from its operating point in park. On
    the analog blocks with the phase lines held in park by kit buffers,
    Newton, dynamic and true gmin stepping, source stepping and ngspice's
@@ -1328,3 +1329,21 @@ An infinite slack passed as a number
    now takes only plain decimals, and ``tests/test_seqflow.tcl`` checks the
    case. The OpenROAD session already refuses an unconstrained slack
    before it writes the report.
+
+Reversal from an operating point in park
+----------------------------------------
+
+With the nodesets of the analog blocks that the block benches use, the
+co-simulated reversal bench now starts from its operating point in park
+(RST_N low, every phase line low, both mirrors closed onto COM by the
+interlock) and holds park for 5 us instead of a supply ramp and 80 us of
+park. Plain Newton is skipped, because at slow it left a state from which
+gmin and source stepping both failed. Dynamic gmin stepping then converges
+at tt, slow and fast, and no run uses the transient operating point. The
+transistor-level sequencer has no seeded operating point, so the
+``reversal_transistor`` bench still starts from the supply ramp.
+
+The figures agree with the ramp start within 0.001 mV and 0.01 us, and a
+corner takes about 8 minutes of CPU against 10.7 to 11.8 (``signoff sim
+signoff/exciter.toml reversal --corner C``, with the drawn core extracted,
+runs in ``/tmp/s5/rev_op3_C``).

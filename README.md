@@ -37,12 +37,13 @@ and a sink. A make-before-break bridge reverses it through the sensor at
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells, the Yosys
-netlist of the sequencer and estimated wire loads) simulated in ngspice 45.
-They come from the last run of `signoff run signoff/exciter.toml` made by
-`.ci/run` (`make check`) on a clean clone on 2026-12-25. Since then the
-reference OTA and start-up have been drawn (design notes), but the rest is
-not, so no figure is signed off.
+Every figure below is simulated in ngspice 45 on the reference core, its
+OTA and its start-up as extracted from their Magic layouts (capacitance
+only), and on the schematics of the other blocks (xschem leaf cells, the
+Yosys netlist of the sequencer and estimated wire loads). They come from
+the last run of `signoff run signoff/exciter.toml` made by `.ci/run` (`make
+check`) on a clean clone on 2026-12-25. The other blocks are not drawn yet,
+so no figure is signed off.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -95,11 +96,12 @@ The reversal and startup benches run the sequencer's logic in Icarus, and
 the startup bench powers its flip-flops up at zero, with both switches of
 each mirror open, so that the bridge's interlock acts in every run.
 
-The startup row misses at slow with the 1 ms ramp, because the reference's
-current still rises about 1% over the last 10% of the supply there, and
-the reference's spread over mismatch is over its budget of 1.5%. The design
-notes keep what was tried, and every open row is listed in
-`signoff/pending`.
+The startup row misses at slow with the 1 ms ramp, because the reference
+loop's Miller capacitor carries a ramp current into the core, which holds
+the current about 1% low until the ramp ends. The reference's spread over
+mismatch is over its budget of 1.5%, and its drift at slow is 0.05% over
+its budget. The design notes keep what was tried, and every open row is
+listed in `signoff/pending`.
 
 ## Using it
 
@@ -110,8 +112,8 @@ run that ends in SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make demo` | netlists the cells, draws the reference OTA and start-up, synthesises the sequencer, runs the excite bench at tt and plots the sensor voltage in `doc/plots/excite_tt.png` |
-| `make layout` | draws the reference OTA and start-up in Magic into `build/layout` |
+| `make demo` | netlists the cells, draws the reference core, OTA and start-up, synthesises the sequencer, runs the excite bench at tt and plots the sensor voltage in `doc/plots/excite_tt.png` |
+| `make layout` | draws the reference core, OTA and start-up in Magic into `build/layout` |
 | `make check` | runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints the pending list |
 
 `make plots` draws the datasheet's plots from the last check, `make
