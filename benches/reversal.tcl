@@ -21,17 +21,29 @@ if {![string is double -strict $cload_pf] || $cload_pf < 0} {
     bench::fail "COM load '$cload_pf' pF is not a capacitance"
 }
 
-# Start-up and park, then the sequencer's edges. Edge n + 3 clocks count n,
-# so the reversals fall on edges 53 and 103 and the run ends on edge 153,
-# each after a full half.
-set reset_time 80e-6
+# Park, then the sequencer's edges. Edge n + 3 clocks count n, so the
+# reversals fall on edges 53 and 103 and the run ends on edge 153, each after
+# a full half. The co-simulated bench starts from its operating point in
+# park. The transistor-level sequencer has no seeded operating point, so
+# that bench starts from a supply ramp and parks for 80 us.
+if {$mode eq "cosim"} {
+    set reset_time 5e-6
+} else {
+    set reset_time 80e-6
+}
 set period 1e-6
 set first_edge [expr {$reset_time + 0.5e-6}]
 set edges [pwl::clock_edges $first_edge $period 153]
 set stop [lindex $edges end]
 
 set supply {}
-pwl::ramp supply 0 1e-6 0 1 1e-9
+if {$mode eq "cosim"} {
+    set supply {0 1 1e-3 1}
+    set start_options "optran 0 1 1 0 0 0\ntran 50n %.9g %.9g"
+} else {
+    pwl::ramp supply 0 1e-6 0 1 1e-9
+    set start_options "tran 50n %.9g %.9g uic"
+}
 set clock {0 0}
 pwl::clock clock [lrange $edges 0 end-1] $period
 
@@ -61,6 +73,7 @@ foreach line {src_exc src_dump snk_exc snk_dump} {
 }
 
 set deck [string map [list \
+    @tran@ [format $start_options $stop $reset_time] \
     @sequencer@ $sequencer \
     @header@ $::env(SIGNOFF_HEADER) @netlist@ $::env(SIGNOFF_NETLIST) \
     @analog@ [file join $root spice exc_analog.spice] \
@@ -70,6 +83,7 @@ set deck [string map [list \
     @trim@ [bench::trim_pins 16] @sensor@ [bench::sensor] \
     @cload@ $cload_pf \
     @phases@ [join $phases] \
+    @nodesets@ [expr {$mode eq "cosim" ? ".include [file join $root benches analog_nodesets.inc]" : ""}] \
     @start@ [format %.9g $reset_time] \
     @stop@ [format %.9g $stop]] {exciter reversal, whole circuit at fine tolerance through two reversals
 
@@ -80,7 +94,7 @@ set deck [string map [list \
 * Resolve 10 uV on nodes near 0.6 V
 .option reltol=1e-5 method=gear
 
-* Supply, ramped with a point every 1 ns
+* Supply, in the transistor-level run ramped with a point every 1 ns
 @supply@
 rsupply supply vdd_pin 1
 
@@ -100,9 +114,11 @@ cload com 0 @cload@p
 
 .save v(exc) v(com) @phases@
 
+@nodesets@
+
 .control
 set num_threads=1
-tran 50n @stop@ @start@ uic
+@tran@
 let sensor = v(exc) - v(com)
 wrdata reversal.txt sensor @phases@
 echo "written = 1"
