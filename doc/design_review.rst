@@ -229,8 +229,9 @@ name the run that made it.
      - major
      - Each reversal after a full 50 us half at 1 MHz, the final value at the
        end of the next half, and 50 pF on COM, the worse load in a recorded
-       run of both. Done. The bench starts from a supply ramp, because no
-       operating point of the analog blocks converges yet.
+       run of both. Done. The co-simulated bench starts from its operating
+       point in park, reached by gmin stepping from the analog blocks'
+       nodesets.
      - Rows ``reversal_excursion`` and ``reversal_settling`` at every corner;
        ``make reversal-compare``.
    * - 21
