@@ -13,6 +13,11 @@ array set pin_offset {
     capa,p {0 -30}  capa,m {0 30}
 }
 
+# Input units, one MNIR copy for every 8. The input runs at 2 IR so that the
+# gate current of the arrays is a smaller share of its feed.
+set input_units 16
+set input_copies [expr {$input_units / 8}]
+
 # Trim groups: name, units, select line
 set trim_groups {
     {T0 1 0} {T1 2 1} {T2 4 2} {S3 8 3} {S4 8 4} {S5 8 5}
@@ -115,7 +120,7 @@ foreach prefix {SEL SELB} {
 }
 
 # Place unit arrays: input, fixed, trim groups
-set source_groups [concat {{IN 8 -} {FX 56 -}} $trim_groups]
+set source_groups [concat [list [list IN $input_units -]] {{FX 56 -}} $trim_groups]
 set row 0
 foreach group $source_groups {
     lassign $group gname units select
@@ -186,7 +191,7 @@ foreach group $source_groups {
     # Cascode 1 um a unit, one finger a unit, so every group has the same density
     set cx [expr {($units + 1) * 160 + 100}]
     if {$gname eq "IN"} {
-        mos $chan nmos MCIN $cx [expr {$y - 320}] 8u 8u 8 VCN VCN VGN VSS
+        mos $chan nmos MCIN $cx [expr {$y - 320}] ${units}u 8u $units VCN VCN VGN VSS
         note $chan [expr {$cx + 60}] [expr {$y - 350}] "input cascode as a diode on the input diode: VCN = VGS(unit) + VGS(cascode), so every output unit sits at VDS = VGS like the input"
         incr row
         continue
@@ -232,28 +237,33 @@ foreach prefix {SEL SELB} {
     }
 }
 
-# Take IR and sink 8 units from the source input
+# Take IR and sink the source input's current, one MNIR copy for every 8 units
 stack $chan nmos MNIR 0 300 1u 10u 4 IRX IRX VSS VSS
 note $chan 40 340 "IR diode, 4 x (1/10), moderate inversion. Its error is common to both polarities"
 mos $chan nmos MNIRC 0 -100 4u 1u 1 IR IR IRX VSS
 note $chan 40 -130 "diode cascode on the IR diode, so MNGP sits at VDS = VGS like MNIR"
-stack $chan nmos MNGP 200 300 1u 10u 4 GPX IRX VSS VSS
-mos $chan nmos MNGPC 200 -100 4u 1u 1 VGP IR GPX VSS
-note $chan 240 340 "copy of MNIR into VGP, cascoded"
+for {set copy 1} {$copy <= $input_copies} {incr copy} {
+    set x [expr {$copy * 200}]
+    stack $chan nmos MNGP$copy $x 300 1u 10u 4 GPX$copy IRX VSS VSS
+    mos $chan nmos MNGPC$copy $x -100 4u 1u 1 VGP IR GPX$copy VSS
+}
+note $chan 240 340 "copies of MNIR into VGP, cascoded: the input runs at $input_copies IR"
 
 # Copy the source input into the sink input stack
-for {set u 1} {$u <= 8} {incr u} {
-    stack $chan pmos "MCPU$u" [expr {400 + $u * 160}] 0 2u 10u 2 CPD VGP VDD VDD
+for {set u 1} {$u <= $input_units} {incr u} {
+    stack $chan pmos "MCPU$u" [expr {400 + $u * 160}] -800 2u 10u 2 CPD VGP VDD VDD
 }
-note $chan 560 -90 "8 source units: the sink follows the source array, so the input units cancel in I+ - I-"
-mos $chan pmos MCCP 1900 200 4u 1u 1 VCN VCP CPD CPD
-note $chan 1960 170 "same cascode as the source input"
+note $chan 560 -890 "$input_units source units: the sink follows the source array, so the input units cancel in I+ - I-"
+set cascode_w [format %gu [expr {$input_units * 0.5}]]
+set cascode_x [expr {400 + ($input_units + 1) * 160 + 100}]
+mos $chan pmos MCCP $cascode_x -600 $cascode_w 1u 1 VCN VCP CPD CPD
+note $chan [expr {$cascode_x + 60}] -630 "same cascode as the source input"
 
 # Bias the source cascodes
 stack $chan pmos MPB 2200 0 1u 10u 2 VCP VCP VDD VDD
 note $chan 2260 -30 "VCP diode, 2 x (1/10) at 4 units: mirror VSD 0.16 to 0.22 V over corners"
-stack $chan nmos MNCB 2460 900 1u 10u 8 VCP IRX VSS VSS
-note $chan 2500 940 "VCP current, half of IR. Taken from IR and not from the mirrors, so VCP has no zero-current state"
+stack $chan nmos MNCB 2460 900 0.5u 10u 4 VCP IRX VSS VSS
+note $chan 2500 940 "VCP current, half of IR, 4 x (0.5/10) for less gate current on IRX. Taken from IR and not from the mirrors, so VCP has no zero-current state"
 
 # Boost the source gate line at start-up
 mos $chan pmos MSRP 3900 0 2u 10u 1 SDET VGP VDD VDD
