@@ -880,3 +880,93 @@ One-point temperature sweep
    The ideal-amplifier bench first read its results as ``v(vx)[0]`` after
    ``dc temp 27 27 1``. A one-point sweep leaves scalars, which ngspice
    refuses to index, so the bench reads them without an index.
+
+Mirror chain and the gate current of the unit arrays
+----------------------------------------------------
+
+The chain bench (``benches/chain.sp``) feeds exc_bias from an ideal 116 nA
+source in place of IR, holds ISRC, ISNK and COM at VDD/2, and prints ISRC
+and ISNK over IR at codes 16, 0 and 31. Its operating points come from
+Newton and gmin stepping alone: ``optran`` with a zero step size turns off
+ngspice's transient fallback, and every corner converges without the
+reference's start-up circuit. The rows ``chain_ratio_source`` and
+``chain_ratio_sink`` hold the ratio at code 16 to 1% around its tt value
+at every corner.
+
+With the input at 8 units the chain lost 1.07% (source) and 0.77% (sink)
+at fast against tt (schematic, ``signoff sim signoff/exciter.toml chain
+--corner C --samples 0``). Device currents from the same operating point
+show where it goes. At fast and 85 C the source input carries 0.982 IR,
+because the thin gates on VGP (95 source units, the 8 units that copy the
+input into the sink, and MPBUF) draw about 1.8% of IR, against 0.7% at tt
+and 0.4% at slow. Each 2/10 segment of a source unit leaks 11 pA at fast.
+The sink loses as much through its copy of the source input, and its
+cascodes' DIBL, which is larger than the gate current on VGN, gives part
+of it back. The IR diode's own line IRX loses 0.4 to 0.7% at fast to the
+nMOS gates on it (MNIR, the MNGP copies and MNCB), which leak about five
+times as much per area as the pMOS units.
+
+The fix runs both inputs at 2 IR: 16 input units in the source and in the
+sink, two MNIR copies into VGP, and 16 copy units into the sink input. The
+gate current of the arrays is then about half the share of the feed. MNCB,
+which only biases VCP, now has 4 segments of 0.5/10 in place of 8 of 1/10,
+at the same W/L, to take gate area off IRX. The densities of all units are
+unchanged, so the start-up detectors and IBUF see the same currents.
+
+Transient fallback left on in the chain bench
+   The first cut of the bench wrote ``optran 1 1 1 100n 0 0`` to keep the
+   transient out of its operating points. ngspice refuses a final time
+   shorter than the step ("Optran step size larger than final time") and
+   keeps its default, which still falls back to a 10 us transient. A zero
+   step size is what turns the transient off, so the bench writes
+   ``optran 1 1 1 0 1u 0`` and its logs show dynamic gmin stepping at
+   every code and corner.
+
+Ratio at code 16 (schematic, ``signoff sim signoff/exciter.toml chain
+--corner C --samples 0``), with the change from tt:
+
+================================  ====================  ============  ==================  ============
+Try                               Source, tt/slow/fast  Change        Sink, tt/slow/fast  Change
+================================  ====================  ============  ==================  ============
+Input at 8 units, IR (first cut)  8.937/8.966/8.841     +0.33/-1.07%  8.921/8.960/8.852   +0.44/-0.77%
+1: input at 16 units, 2 IR        8.961/8.979/8.893     +0.21/-0.75%  8.954/8.976/8.936   +0.24/-0.20%
+2: input at 32 units, 4 IR        8.969/8.984/8.906     +0.17/-0.69%  8.966/8.981/8.965   +0.17/-0.01%
+3: try 1, MNCB at 4 x (0.5/10)    8.963/8.981/8.903     +0.20/-0.67%  8.957/8.977/8.946   +0.23/-0.12%
+================================  ====================  ============  ==================  ============
+
+Codes 0 and 31 move with code 16 to within 0.02%. Try 2 gains only 0.06%
+on try 1 at the source, because the four MNIR copies add nMOS gate on IRX
+(IRX loses 0.7% at fast), and it costs 0.7 uA more supply current and 32
+input units to place in the array. Try 3 is kept. Its supply current is
+about 0.23 uA above the first cut's, for the second MNGP copy and the
+larger sink input.
+
+The figures of the benches that use the mirrors, with try 3 (schematic,
+``signoff sim signoff/exciter.toml BENCH --corner C --samples 0``, and
+``--samples 30 -j 2`` for match):
+
+=======================  ====================  ====================
+Figure                   First cut             Try 3
+=======================  ====================  ====================
+accuracy, tt/slow/fast   1.10/2.71/0.93%       2.19/2.53/1.75%
+drift, tt/slow/fast      1.47/1.81/1.56%       1.50/1.82/1.52%
+trim code, tt/slow/fast  12/13/11              11/13/10
+trim_span_down           22.2%                 22.21 to 22.22%
+trim_span_up             20.8%                 20.82%
+trim_step                1.39/1.39/1.40%       1.390/1.393/1.393%
+load_regulation, slow    0.022%                0.019%
+loadreg, fast            no figure             0.093%
+ripple, tt               0.44%                 0.443%
+mismatch, 30 samples     1.14%                 0.894%
+=======================  ====================  ====================
+
+Accuracy after one trim at tt and fast
+   The kept fix raises the untrimmed current by 0.3% at tt and 0.7% at
+   fast, and the trim search, which picks the code nearest 1.00 uA at
+   27 C and 1.2 V, then takes one code lower at both. At tt code 11 leaves
+   -0.65% at 27 C (code 12 would leave +0.84%), and the drift of 1.50%
+   adds to it, so accuracy reads 2.19% against 1.10% before. The residual
+   of a trim is anywhere within half a step (0.69%) and lands at random
+   over the mismatch samples, whose reference spreads by 2.2%, so the
+   figure at one corner follows the rounding and not the chain. The row
+   stays within its 4% limit at every corner.

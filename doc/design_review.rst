@@ -74,8 +74,8 @@ name the run that made it.
        instance, so one ``m=54`` instance carries about 0.9%.
      - major
      - Units as separate instances at least 1 um wide, series segments for
-       low W/L, no ``m``. The input is 8 units of the same array, cascoded to
-       the same VDS.
+       low W/L, no ``m``. The input is 16 units of the same array at twice
+       IR, cascoded to the same VDS.
      - Row ``mismatch`` (30 samples); rows ``trim_step``, ``trim_span_down``
        and ``trim_span_up``.
    * - 7
@@ -199,10 +199,11 @@ name the run that made it.
      - major
      - tt at the geometric centre of the trim's reach (about 1.03 of nominal
        at code 16), a wide-swing cascode bias with equal drain voltages, and
-       the chain's ratio within 1% of tt at every corner. Open, after the
-       reference.
-     - Row ``accuracy`` at every corner (fast listed); a trim-bench print of
-       the chain's ratio at code 16 (not built yet).
+       the chain's ratio within 1% of tt at every corner. The chain is
+       done: with both mirror inputs at twice IR it stays within 0.75% of tt
+       at slow and fast. The bias is open, after the reference.
+     - Row ``accuracy`` at every corner (fast listed); project rows
+       ``chain_ratio_source`` and ``chain_ratio_sink`` on the chain bench.
    * - 19
      - The reference loop is broken at VG with both compensation capacitors
        on the driving side, which leaves a positive local loop closed, so the
