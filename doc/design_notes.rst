@@ -895,8 +895,8 @@ at every corner.
 
 With the input at 8 units the chain lost 1.07% (source) and 0.77% (sink)
 at fast against tt (schematic, ``signoff sim signoff/exciter.toml chain
---corner C --samples 0``). Device currents from the same operating point
-show where it goes. At fast and 85 C the source input carries 0.982 IR,
+--corner C --samples 0``). Device currents from the same operating points
+(a scratch copy of the deck that prints them) show where it goes. At fast and 85 C the source input carries 0.982 IR,
 because the thin gates on VGP (95 source units, the 8 units that copy the
 input into the sink, and MPBUF) draw about 1.8% of IR, against 0.7% at tt
 and 0.4% at slow. Each 2/10 segment of a source unit leaks 11 pA at fast.
@@ -928,7 +928,7 @@ Ratio at code 16 (schematic, ``signoff sim signoff/exciter.toml chain
 ================================  ====================  ============  ==================  ============
 Try                               Source, tt/slow/fast  Change        Sink, tt/slow/fast  Change
 ================================  ====================  ============  ==================  ============
-Input at 8 units, IR (first cut)  8.937/8.966/8.841     +0.33/-1.07%  8.921/8.960/8.852   +0.44/-0.77%
+Input at 8 units, IR              8.937/8.966/8.841     +0.33/-1.07%  8.921/8.960/8.852   +0.44/-0.77%
 1: input at 16 units, 2 IR        8.961/8.979/8.893     +0.21/-0.75%  8.954/8.976/8.936   +0.24/-0.20%
 2: input at 32 units, 4 IR        8.969/8.984/8.906     +0.17/-0.69%  8.966/8.981/8.965   +0.17/-0.01%
 3: try 1, MNCB at 4 x (0.5/10)    8.963/8.981/8.903     +0.20/-0.67%  8.957/8.977/8.946   +0.23/-0.12%
@@ -938,15 +938,16 @@ Codes 0 and 31 move with code 16 to within 0.02%. Try 2 gains only 0.06%
 on try 1 at the source, because the four MNIR copies add nMOS gate on IRX
 (IRX loses 0.7% at fast), and it costs 0.7 uA more supply current and 32
 input units to place in the array. Try 3 is kept. Its supply current is
-about 0.23 uA above the first cut's, for the second MNGP copy and the
-larger sink input.
+about 0.23 uA above that with the inputs at IR, for the second MNGP copy
+and the larger sink input.
 
 The figures of the benches that use the mirrors, with try 3 (schematic,
 ``signoff sim signoff/exciter.toml BENCH --corner C --samples 0``, and
-``--samples 30 -j 2`` for match):
+``--samples 30 -j 2`` for match), against the check of 2026-12-25 with the
+inputs at IR (schematic, ``.ci/run``):
 
 =======================  ====================  ====================
-Figure                   First cut             Try 3
+Figure                   Inputs at IR          Inputs at 2 IR
 =======================  ====================  ====================
 accuracy, tt/slow/fast   1.10/2.71/0.93%       2.19/2.53/1.75%
 drift, tt/slow/fast      1.47/1.81/1.56%       1.50/1.82/1.52%
@@ -958,14 +959,26 @@ load_regulation, slow    0.022%                0.019%
 loadreg, fast            no figure             0.093%
 ripple, tt               0.44%                 0.443%
 mismatch, 30 samples     1.14%                 0.894%
+excite, tt: code         12                    11
+function_typical, tt     20.10 mV              19.87 mV
+function_corners, tt     0.58%                 0.68%
+power, tt                11.9 uW               12.2 uW
+startup, 1 us, slow      57.6 us               55.8 us
+startup, 1 us, fast      57.6 us               48.7 us
 =======================  ====================  ====================
+
+The trim codes before are those of excite's search, which runs at the same
+27 C and 1.2 V. Scratch copies of the trim deck with the earlier netlists
+gave codes 12 and 11 with 1.11% and 0.93% at tt and fast, as the check
+did. Power rises by 0.3 uW, the second input current of each mirror.
 
 Accuracy after one trim at tt and fast
    The kept fix raises the untrimmed current by 0.3% at tt and 0.7% at
    fast, and the trim search, which picks the code nearest 1.00 uA at
    27 C and 1.2 V, then takes one code lower at both. At tt code 11 leaves
    -0.65% at 27 C (code 12 would leave +0.84%), and the drift of 1.50%
-   adds to it, so accuracy reads 2.19% against 1.10% before. The residual
+   adds to it, so accuracy reads 2.19% against 1.10% before. Excite takes
+   the same code and gives 19.87 mV. The residual
    of a trim is anywhere within half a step (0.69%) and lands at random
    over the mismatch samples, whose reference spreads by 2.2%, so the
    figure at one corner follows the rounding and not the chain. The row
