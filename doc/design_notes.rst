@@ -934,6 +934,19 @@ Input at 8 units, IR              8.937/8.966/8.841     +0.33/-1.07%  8.921/8.96
 3: try 1, MNCB at 4 x (0.5/10)    8.963/8.981/8.903     +0.20/-0.67%  8.957/8.977/8.946   +0.23/-0.12%
 ================================  ====================  ============  ==================  ============
 
+A fourth try, on a scratch copy of try 3's netlists run through the chain
+deck, fed VGP from a follower: the input's cascode and the MNGP copies
+drain into a node GD, a pMOS follower (8/1, well on its source) drives VGP
+from GD, and 16 units as a diode on VGP give it 0.23 uA. At fast the source
+input then carries 0.997 of its feed, and the ratios read 8.989/8.911/8.976
+(source) and 8.983/8.907/9.019 (sink) at tt/slow/fast. The slow corner
+fails: at 1.14 V and -20 C VGP sits 0.43 V below VDD and the follower
+takes 0.39 V more, so GD falls to 0.31 V, where the MNGP cascodes have no
+VDS left and the input starves (0.87% low). A 32/1 follower left GD at
+0.25 V. The follower also puts a second pole on the 30 pF or so of gate
+on VGP, which would need a compensation capacitor of several pF on GD, so
+the try was not carried further.
+
 Codes 0 and 31 move with code 16 to within 0.02%. Try 2 gains only 0.06%
 on try 1 at the source, because the four MNIR copies add nMOS gate on IRX
 (IRX loses 0.7% at fast), and it costs 0.7 uA more supply current and 32
