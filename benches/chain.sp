@@ -4,14 +4,14 @@ exciter mirror chain, IR to each output at codes 16, 0 and 31
 vsupply vdd 0 {vdd}
 iref vdd ir 116n
 
-* Code 16 on the pins; the control section sets the others
+* Code 16 on the pins, changed in the control section
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 {vdd}
 
-* Both outputs and COM held at VDD/2, the buffer's bias into VDD/2 as well
+* Hold both outputs, COM and the buffer's bias at VDD/2
 vsource isrc 0 {vdd/2}
 vsink isnk 0 {vdd/2}
 vcom com 0 {vdd/2}
@@ -30,8 +30,9 @@ Xsink vdd 0 vgn vcn isnk com
 .control
 set num_threads=1
 
-* Operating points by Newton, then gmin and source stepping, with no transient
-* fallback: without the reference's start-up circuit every corner converges
+* Find operating points by Newton, gmin and source stepping only. A zero step
+* turns off ngspice's transient fallback, which the mirrors without the
+* reference's start-up circuit do not need.
 optran 1 1 1 0 1u 0
 
 * Run code 16, then 0 and 31

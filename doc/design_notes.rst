@@ -943,9 +943,10 @@ input then carries 0.997 of its feed, and the ratios read 8.989/8.911/8.976
 fails: at 1.14 V and -20 C VGP sits 0.43 V below VDD and the follower
 takes 0.39 V more, so GD falls to 0.31 V, where the MNGP cascodes have no
 VDS left and the input starves (0.87% low). A 32/1 follower left GD at
-0.25 V. The follower also puts a second pole on the 30 pF or so of gate
-on VGP, which would need a compensation capacitor of several pF on GD, so
-the try was not carried further.
+0.25 V. The follower also puts a second pole on the gate of VGP, about
+30 pF at fast by estimate (0.13 pF of gate a segment), which would need a
+compensation capacitor of several pF on GD, so the try was not carried
+further.
 
 Codes 0 and 31 move with code 16 to within 0.02%. Try 2 gains only 0.06%
 on try 1 at the source, because the four MNIR copies add nMOS gate on IRX
