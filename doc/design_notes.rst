@@ -979,6 +979,10 @@ function_corners, tt     0.58%                 0.68%
 power, tt                11.9 uW               12.2 uW
 startup, 1 us, slow      57.6 us               55.8 us
 startup, 1 us, fast      57.6 us               48.7 us
+startup, 1 ms, slow      105.0 us              104.5 us
+interlock, tt, src/snk   4.7/7.0 mV            4.7/7.0 mV
+interlock, slow          7.2/10.6 mV           7.2/10.6 mV
+interlock, fast          3.9/5.9 mV            4.0/5.9 mV
 =======================  ====================  ====================
 
 The trim codes before are those of excite's search, which runs at the same
