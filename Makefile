@@ -18,7 +18,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout pictures seq demo plots test check clean schematics reversal-compare startup-reset crossings
+.PHONY: all netlist layout pictures seq seqbench demo plots test check clean schematics reversal-compare startup-reset crossings
 
 all: netlist layout seq
 
@@ -55,10 +55,10 @@ schematics:
 	tclsh cells/ref_cells.tcl
 	tclsh scripts/supply_ramp.tcl benches/supply_ramp.inc
 
-# Synthesise the sequencer and write its transistor-level netlist
-seq: build/seq/exc_seq.spice build/seq/exc_seq.vvp build/seq/exc_seq_powerup.vvp
+# Synthesise the sequencer and write its gate and transistor-level netlists
+seq: build/seq/exc_seq.v build/seq/exc_seq.spice build/seq/exc_seq.vvp build/seq/exc_seq_powerup.vvp
 
-build/seq/exc_seq.json: rtl/exc_seq.sv scripts/synth_seq.tcl
+build/seq/exc_seq.json build/seq/exc_seq.v &: rtl/exc_seq.sv scripts/synth_seq.tcl
 	yosys -q -c scripts/synth_seq.tcl
 
 build/seq/exc_seq.spice: build/seq/exc_seq.json scripts/netlist_seq.tcl
@@ -73,6 +73,10 @@ build/seq/exc_seq.vvp: rtl/exc_seq.sv
 build/seq/exc_seq_powerup.vvp: rtl/exc_seq.sv benches/exc_seq_powerup.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -s exc_seq_powerup -o $@ $^
+
+# Check the sequencer around the model, on the RTL and the gate netlist
+seqbench: seq
+	SIGNOFF_DIR=build/seqbench tclsh benches/seqbench.tcl
 
 # Run the whole circuit at typical and plot it
 demo: all
@@ -99,14 +103,16 @@ RUNS ?= build/signoff/exciter/spec
 plots:
 	tclsh scripts/datasheet_plots.tcl $(RUNS)
 
-# Run the measurement tests, then sign-off on every configuration
-test:
+# Run the measurement tests and the sequencer's testbench, then sign-off
+# on every configuration
+test: seq
 	tclsh tests/test_waveform.tcl
 	tclsh tests/test_pwl.tcl
 	tclsh tests/test_reversal.tcl
 	tclsh tests/test_startup.tcl
 	tclsh tests/test_picture.tcl
 	tclsh tests/test_seqflow.tcl
+	SIGNOFF_DIR=build/seqbench tclsh benches/seqbench.tcl
 
 check: all test
 	@status=0; for config in $(CONFIGS); do \
