@@ -10,6 +10,7 @@ module exc_seq_tb;
     localparam int  PERIOD = 100;
     localparam int  HALF = 50;
     localparam int  TRIM_CODE = 12;
+    localparam real SENSOR_RESISTANCE = 10e3;
     localparam int  REPORTED = 20;
 
     // {SRC_EXC, SRC_DUMP, SNK_EXC, SNK_DUMP, POL}
@@ -102,6 +103,7 @@ module exc_seq_tb;
     // when the run starts from reset
     task automatic run_counts(input int counts, input bit from_reset);
         real settled;
+        real magnitude;
         bit first;
         if (from_reset) begin
             for (int edge_index = 0; edge_index < 2; edge_index++) begin
@@ -137,19 +139,20 @@ module exc_seq_tb;
 
             // Settled sensor voltage at the end of each half
             if (count == HALF - 1 || count == PERIOD - 1) begin
-                settled = (count == HALF - 1) ? source_current * 10e3 : -sink_current * 10e3;
+                settled = SENSOR_RESISTANCE * ((count == HALF - 1) ? source_current : -sink_current);
+                magnitude = (settled < 0.0) ? -settled : settled;
                 if (sensor_voltage * settled <= 0.0
                         || (sensor_voltage - settled) / settled > 1e-3
                         || (sensor_voltage - settled) / settled < -1e-3)
                     fail($sformatf("count %0d: sensor %.4f mV, settled %.4f mV",
                         count, sensor_voltage * 1e3, settled * 1e3));
-                if (settled * 1e3 > 10.4 || settled * 1e3 < -10.4
-                        || (settled * 1e3 < 9.6 && settled * 1e3 > -9.6))
+                if (magnitude < 9.6e-3 || magnitude > 10.4e-3)
                     fail($sformatf("count %0d: sensor %.4f mV is not 10 mV within 4%%", count, settled * 1e3));
             end
             if (count == PERIOD - 1 && from_reset)
                 $display("exc_seq_tb: %s: period %0d checked, sensor %+.4f mV and %+.4f mV, %0d failures",
-                    netlist, step / PERIOD + 1, source_current * 1e7, -sink_current * 1e7, failures);
+                    netlist, step / PERIOD + 1, SENSOR_RESISTANCE * source_current * 1e3,
+                    -SENSOR_RESISTANCE * sink_current * 1e3, failures);
         end
     endtask
 

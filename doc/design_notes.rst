@@ -1347,3 +1347,98 @@ The figures agree with the ramp start within 0.001 mV and 0.01 us, and a
 corner takes about 8 minutes of CPU against 10.7 to 11.8 (``signoff sim
 signoff/exciter.toml reversal --corner C``, with the drawn core extracted,
 runs in ``/tmp/s5/rev_op3_C``).
+
+Real-number model and sequencer testbench
+-----------------------------------------
+
+``model/exc_model.sv`` is the first cut of the IP's real-number model. It
+computes the reference current against temperature and supply, the trim's
+mirror ratio of (56 + TRIM) output units over 8 input units, each
+polarity's mirror and the bridge's phases, and steps the sensor's 10 kOhm
+and 10 pF exactly over a fixed 10 ns step. With both switches of a mirror
+closed, the mirror's current splits between EXC and COM and the two
+switches tie EXC to COM, so the sensor falls towards COM during each
+overlap. A mirror with both switches open delivers no current. The model
+does not represent the reversal transients at the 10 uV level or supply
+ripple.
+
+The defaults are typical figures from the schematic:
+
+=======================  ================  ====================================================
+Parameter                Default           Source
+=======================  ================  ====================================================
+IR0                      119.7 nA          bare core at tt, 27 C and 1.2 V
+TEMP_LINEAR              4.753e-5 /K       IR at -20 and 85 C, -1.35 and -1.44% from 27 C
+TEMP_SQUARE              -5.100e-6 /K^2    the same two points
+SUPPLY_SLOPE             0.0132 /V         0.15% of the bare core from 1.026 to 1.14 V at slow
+SOURCE_GAIN, SINK_GAIN   0.9886, 0.9868    +10.058 and -10.040 mV of the excite bench, code 12
+SWITCH_RESISTANCE        30 kOhm           the 30 mV that the headroom budget gives the switches
+=======================  ================  ====================================================
+
+None of these comes from a block run at each corner yet, so the
+model_agreement row stays open.
+
+``benches/exc_seq_tb.sv`` runs exc_seq around the model with TRIM at 12,
+a 1 MHz clock and a sample a quarter period after each rising edge. The
+phase test checks every count of seven periods against the phase table,
+POL included, the single make-before-break period at both reversals and
+the sensor's settled voltage at the end of each half. At every model step
+it checks that neither mirror has both switches open and that the sensor
+never moves against its final direction through a reversal. RST_N is
+asserted between clock edges at count 25 and at count 75. The outputs
+must be in park 1 ns later and through three edges, and after the release
+the bench expects two periods in park and then count 0 with SNK_EXC low.
+The reset test powers up with every flip-flop unknown and RST_N low, and
+counts each output that is X or Z before the first clock edge, in reset
+or in the first period after release.
+
+``benches/seqbench.tcl`` runs both tests on the RTL and on the gate
+netlist that ``make seq`` writes from Yosys, with the kit's stdcell
+Verilog, and refuses a gate netlist older than the RTL. Run with
+``signoff sim signoff/exciter.toml seqbench --out
+/tmp/seqbench_runs/try1``:
+
+==========  ==============  =============  ===============  =============
+Netlist     Phase failures  Phase run (s)  Unknown outputs  Reset run (s)
+==========  ==============  =============  ===============  =============
+RTL         0               0.15           0                0.02
+Gate        0               0.14           0                0.02
+==========  ==============  =============  ===============  =============
+
+The whole bench, compiles included, takes about 1 s, so ``make test`` runs
+it as well.
+
+The planted fault ``tests/faults/seq_no_overlap.patch`` decodes the
+phases as two plain halves. In a patched copy after ``make seq``, the
+bench gives 62 failures (31 on each netlist), at counts 0 and 50 of the
+phase table and in the overlap count of each reversal. The model's own
+checks do not catch it, since with zero-delay gates no sample sees a
+mirror open.
+
+Model inputs held constant never evaluated
+   With ``always @*`` blocks the model's currents read 0 and every settled
+   voltage failed, because the constant temperature, supply and trim
+   inputs never change after time 0 and so never start the block.
+   ``always_comb`` runs at time 0, but Icarus warns on every real variable
+   in it. The model now uses continuous assignments.
+
+The reversal watch leaked into the run to a reset
+   The first cut ran on to the reset counts without the per-count checks,
+   and the sensor's direction watch armed at count 99 stayed armed through
+   the next half, which failed at count 50. The run to each reset now goes
+   through the same per-count loop, which arms and clears the watch.
+
+Stdcell specify blocks
+   Icarus prints "sorry: ifnone with an edge-sensitive path is not
+   supported" for several cells of the kit's stdcell Verilog and ignores
+   those paths. Every path there has zero delay, so the gate run is a
+   zero-delay simulation, and the bench samples a quarter period from each
+   edge.
+
+The faults check reruns the whole specification
+   ``signoff run signoff/exciter.toml --only faults`` first runs every
+   bench of the specification on a clean copy, the sequencer's flow and
+   the whole-circuit benches included, which takes tens of minutes against
+   the second of the seqbench run. It was stopped, and the logic fault was
+   checked in a patched copy with ``signoff sim`` as above. ``make check``
+   runs the faults check in full.
