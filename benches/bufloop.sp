@@ -33,6 +33,7 @@ cpad_com com 0 1p
 cload com 0 {cload_pf * 1p}
 
 * Release the start-up and seat the core and mirrors
+.param nodeset_vdd = {vdd}
 .include benches/analog_nodesets.inc
 
 .control

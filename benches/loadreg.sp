@@ -29,6 +29,7 @@ cpad_com com 0 1p
 .csparam corner_vdd = {vdd}
 
 * Seed the operating points
+.param nodeset_vdd = {vdd}
 .include benches/analog_nodesets.inc
 
 * The output cascodes, whose headroom sets the load range

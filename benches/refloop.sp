@@ -18,19 +18,19 @@ vstep VXOTA VX dc 0 pulse(0 1m 2u 1n 1n 1 2)
 
 * Seed the start-up released and the core at its operating state, from the slow corner's
 * state of the whole circuit. Three nodesets alone no longer reach it at slow with the drawn core.
-.nodeset v(xstart.ms1_n1)={vdd-0.0002} v(xstart.n)={vdd-0.0005} v(xstart.mr_n1)={vdd-0.0036} v(xstart.p)=0.1790
-.nodeset v(xstart.mr_n2)={vdd-0.0074} v(xstart.mr_n3)={vdd-0.0112} v(xstart.mr_n4)={vdd-0.0151} v(xstart.mr_n5)={vdd-0.0191}
-.nodeset v(xstart.mr_n6)={vdd-0.0233} v(xstart.mr_n7)={vdd-0.0276} v(xstart.mr_n8)={vdd-0.0321} v(xstart.mr_n9)={vdd-0.0367}
-.nodeset v(xstart.mr_n10)={vdd-0.0415} v(xstart.mr_n11)={vdd-0.0465} v(xstart.mr_n12)={vdd-0.0517} v(xstart.mr_n13)={vdd-0.0573}
-.nodeset v(xstart.mr_n14)={vdd-0.0631} v(xstart.mr_n15)={vdd-0.0693} v(xstart.mr_n16)={vdd-0.0759} v(xstart.mr_n17)={vdd-0.0831}
-.nodeset v(xstart.mr_n18)={vdd-0.0910} v(xstart.mr_n19)={vdd-0.0998} v(xstart.mr_n20)={vdd-0.1098} v(xstart.mr_n21)={vdd-0.1216}
-.nodeset v(xstart.mr_n22)={vdd-0.1366} v(xstart.mr_n23)={vdd-0.1587} v(xstart.mk_n1)=0.0468 v(xstart.mk_n2)=0.0245
+.nodeset v(xstart.ms1_n1)={vdd-0.0002} v(xstart.n)={vdd-0.0005} v(xstart.mr_n1)={vdd-0.0036} v(xstart.p)=0.1793
+.nodeset v(xstart.mr_n2)={vdd-0.0073} v(xstart.mr_n3)={vdd-0.0111} v(xstart.mr_n4)={vdd-0.0150} v(xstart.mr_n5)={vdd-0.0190}
+.nodeset v(xstart.mr_n6)={vdd-0.0231} v(xstart.mr_n7)={vdd-0.0274} v(xstart.mr_n8)={vdd-0.0318} v(xstart.mr_n9)={vdd-0.0364}
+.nodeset v(xstart.mr_n10)={vdd-0.0412} v(xstart.mr_n11)={vdd-0.0462} v(xstart.mr_n12)={vdd-0.0514} v(xstart.mr_n13)={vdd-0.0569}
+.nodeset v(xstart.mr_n14)={vdd-0.0627} v(xstart.mr_n15)={vdd-0.0689} v(xstart.mr_n16)={vdd-0.0755} v(xstart.mr_n17)={vdd-0.0827}
+.nodeset v(xstart.mr_n18)={vdd-0.0906} v(xstart.mr_n19)={vdd-0.0993} v(xstart.mr_n20)={vdd-0.1093} v(xstart.mr_n21)={vdd-0.1212}
+.nodeset v(xstart.mr_n22)={vdd-0.1362} v(xstart.mr_n23)={vdd-0.1584} v(xstart.mk_n1)=0.0468 v(xstart.mk_n2)=0.0245
 .nodeset v(xstart.mk_n3)=0.0133 v(xstart.mk_n4)=0.0057 v(xcore.vh)=0.8160 v(xcore.vs)=0.0672
 .nodeset v(xcore.m3_n1)=0.0551 v(xcore.m3_n2)=0.0433 v(xcore.m3_n3)=0.0320 v(xcore.m3_n4)=0.0210
 .nodeset v(xcore.m3_n5)=0.0104 v(xcore.m4_n1)=0.2957 v(xcore.m4_n2)=0.2329 v(xcore.m4_n3)=0.1882
 .nodeset v(xcore.m4_n4)=0.1518 v(xcore.m4_n5)=0.1204 v(xcore.m4_n6)=0.0923 v(xcore.m4_n7)=0.0667
 .nodeset v(xcore.m4_n8)=0.0431 v(xcore.m4_n9)=0.0209 v(xcore.zero)=0.6284 v(xota.mirror)=0.6369
-.nodeset v(vx)=0.6283 v(vg)=0.6504 v(vy)=0.6284 v(ir)=0.7038
+.nodeset v(vx)=0.6284 v(vg)=0.6504 v(vy)=0.6284 v(ir)=0.7038
 
 .option method=gear reltol=1e-4
 .control

@@ -83,7 +83,7 @@ set deck [string map [list \
     @trim@ [bench::trim_pins 16] @sensor@ [bench::sensor] \
     @cload@ $cload_pf \
     @phases@ [join $phases] \
-    @nodesets@ [expr {$mode eq "cosim" ? ".include [file join $root benches analog_nodesets.inc]" : ""}] \
+    @nodesets@ [expr {$mode eq "cosim" ? ".param nodeset_vdd = {vdd}\n.include [file join $root benches analog_nodesets.inc]" : ""}] \
     @start@ [format %.9g $reset_time] \
     @stop@ [format %.9g $stop]] {exciter reversal, whole circuit at fine tolerance through two reversals
 

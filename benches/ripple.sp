@@ -25,6 +25,7 @@ cpad_com com 0 1p
 .include spice/exc_analog.spice
 
 * Seed the operating points
+.param nodeset_vdd = {vdd}
 .include benches/analog_nodesets.inc
 
 .save i(vprobe) v(supply)

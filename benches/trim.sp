@@ -37,7 +37,8 @@ cpad_com com 0 1p
 
 .include spice/exc_analog.spice
 
-* Seed the operating points
+* Seed the operating points, which the transient finds at 1.2 V
+.param nodeset_vdd = 1.2
 .include benches/analog_nodesets.inc
 
 .control
