@@ -39,7 +39,7 @@ set stop [lindex $edges end]
 set supply {}
 if {$mode eq "cosim"} {
     set supply {0 1 1e-3 1}
-    set start_options "optran 0 1 1 0 0 0\ntran 50n %.9g %.9g"
+    set start_options "optran 1 1 1 0 0 0\ntran 50n %.9g %.9g"
 } else {
     pwl::ramp supply 0 1e-6 0 1 1e-9
     set start_options "tran 50n %.9g %.9g uic"
@@ -67,6 +67,9 @@ cpad_pol pol 0 1p
     set phase_prefix ""
     set sequencer [bench::cosim_sequencer [file join $root build seq exc_seq.vvp]]
 }
+# Park: both mirrors on COM, every phase line low
+set park_nodesets ".nodeset v(xdut.isrc)={vdd/2} v(xdut.isnk)={vdd/2} v(exc)={vdd/2}\n.nodeset v(src_exc)=0 v(src_dump)=0 v(snk_exc)=0 v(snk_dump)=0"
+
 set phases {}
 foreach line {src_exc src_dump snk_exc snk_dump} {
     lappend phases "v($phase_prefix$line)"
@@ -83,7 +86,7 @@ set deck [string map [list \
     @trim@ [bench::trim_pins 16] @sensor@ [bench::sensor] \
     @cload@ $cload_pf \
     @phases@ [join $phases] \
-    @nodesets@ [expr {$mode eq "cosim" ? ".param nodeset_vdd = {vdd}\n.include [file join $root benches analog_nodesets.inc]" : ""}] \
+    @nodesets@ [expr {$mode eq "cosim" ? ".param nodeset_vdd = {vdd}\n.include [file join $root benches analog_nodesets.inc]\n$park_nodesets" : ""}] \
     @start@ [format %.9g $reset_time] \
     @stop@ [format %.9g $stop]] {exciter reversal, whole circuit at fine tolerance through two reversals
 
