@@ -1337,9 +1337,13 @@ With the nodesets of the analog blocks that the block benches use, the
 co-simulated reversal bench now starts from its operating point in park
 (RST_N low, every phase line low, both mirrors closed onto COM by the
 interlock) and holds park for 5 us instead of a supply ramp and 80 us of
-park. Plain Newton is skipped, because at slow it left a state from which
-gmin and source stepping both failed. Dynamic gmin stepping then converges
-at tt, slow and fast, and no run uses the transient operating point. The
+park. The mirror outputs, EXC and the phase lines get park's own guesses on
+top of the blocks' nodesets. With the first mirror bias, plain Newton left a
+state at slow from which gmin and source stepping both failed, and gmin
+stepping alone converged. With the mirror inputs at twice IR, gmin stepping
+failed at slow from the blocks' nodesets alone, and with park's own guesses
+Newton converges at once at tt, slow and fast. No run uses the transient
+operating point. The
 transistor-level sequencer has no seeded operating point, so the
 ``reversal_transistor`` bench still starts from the supply ramp.
 
