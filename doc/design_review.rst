@@ -207,8 +207,11 @@ name the run that made it.
        at code 16), a wide-swing cascode bias with equal drain voltages, and
        the chain's ratio within 1% of tt at every corner. The chain is
        done: with both mirror inputs at twice IR it stays within 0.75% of tt
-       at slow and fast. The bias is open, after the reference.
-     - Row ``accuracy`` at every corner (fast listed); project rows
+       at slow and fast. The wide-swing bias was tried and not adopted
+       (design notes). Open: with the rebuilt reference, code 16 gives
+       about 1.07 of nominal at tt (the trim picks code 11), not 1.03, and
+       the crossed sections still fall inside the reach.
+     - Row ``accuracy`` at every corner; project rows
        ``chain_ratio_source`` and ``chain_ratio_sink`` on the chain bench.
    * - 19
      - The reference loop is broken at VG with both compensation capacitors
