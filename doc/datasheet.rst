@@ -27,9 +27,10 @@ current before the first period.
 
 .. image:: plots/excite_tt.png
 
-The plot comes from the excite bench at tt (schematic, the check of
-2026-12-25, drawn by ``make plots``): start-up and park until RST_N rises at
-80 us, then one excitation period with trim code 12.
+The plot comes from the excite bench at tt (the reference core, OTA and
+start-up extracted from their layouts and the other blocks as schematics,
+the last check of 2026-12-25, drawn by ``make plots``): start-up and park
+until RST_N rises at 80 us, then one excitation period with trim code 11.
 
 Trim
 ----
@@ -40,7 +41,7 @@ of both polarities nearest 1.00 uA is found at 27 C and 1.2 V and then held.
 
 .. image:: plots/trim_tt.png
 
-The plot comes from the trim bench at tt (schematic, check of 2026-12-25),
+The plot comes from the trim bench at tt (the same netlists and check),
 which counts through every code in one transient with 5 us per code.
 
 Start-up
@@ -48,13 +49,13 @@ Start-up
 
 The reference has its own start-up circuit, which releases on a copy of the
 reference current. After a 1 us supply ramp, the sensor current is within
-1% of its final value 30 us after the supply reaches 90% (startup bench,
-tt, schematic, in the check of 2026-12-25). The plot shows the flip-flops
+1% of its final value 20 us after the supply reaches 90% (startup bench,
+tt, the same netlists and check). The plot shows the flip-flops
 powered up at zero, with RST_N tied high: the bridge holds both mirrors on
 COM until the sequencer's third clock edge, and the sensor voltage rises
 once the reference has come up. With a 1 ms ramp at slow the current
-follows the supply up to the ramp's end, so it is within 1% only 105 us
-after the 90% point (startup bench, slow, schematic, the same check).
+stays about 1% low until the ramp ends, so it is within 1% only 104.5 us
+after the 90% point (startup bench, slow, the same check).
 
 .. image:: plots/startup_tt.png
 
@@ -62,10 +63,11 @@ Limits and figures
 ------------------
 
 The limits and every figure measured so far, with the run that made it, are
-in the results table of the project overview. All figures come from the
-schematic. At tt the whole circuit, sequencer included, puts 20.10 mV
-peak-to-peak across a 10 kOhm sensor after the trim at 27 C and 1.2 V, and
-takes 11.9 uW from the supply (excite bench, tt, schematic, the check of
-2026-12-25). After one trim the current stays within 2.71% of 1.00 uA from
--20 to 85 C at every corner (trim bench). The start-up with a 1 ms ramp at
+in the results table of the project overview. The figures come from the
+reference core, OTA and start-up extracted from their layouts and the
+other blocks as schematics. At tt the whole circuit, sequencer included,
+puts 19.87 mV peak-to-peak across a 10 kOhm sensor after the trim at 27 C
+and 1.2 V, and takes 12.2 uW from the supply (excite bench, tt, the last
+check of 2026-12-25). After one trim the current stays within 2.54% of
+1.00 uA from -20 to 85 C at every corner (trim bench). The start-up with a 1 ms ramp at
 slow and the reference's spread over mismatch are the rows still missed.

@@ -53,7 +53,7 @@ foreach row [trim_table [file join $runs trim tt run.log]] {
     lappend negative [list $code [expr {$minus * 1e6}]]
 }
 plot::lines [file join $root doc plots trim_tt.png] \
-    "Sensor current against trim code, tt 1.2 V 27 C (schematic)" \
+    "Sensor current against trim code, tt 1.2 V 27 C (extracted core)" \
     "trim code" "current (uA)" [list [list "I+" $positive] [list "I-" $negative]]
 
 # Plot a sensor voltage column of a waveform in mV against us
@@ -69,8 +69,8 @@ proc sensor_plot {path column image title} {
 
 puts "datasheet: start-up"
 sensor_plot [file join $runs startup tt_ramp_us_1 startup.txt] 1 startup_tt.png \
-    "Sensor voltage after a 1 us supply ramp, tt 27 C (schematic)"
+    "Sensor voltage after a 1 us supply ramp, tt 27 C (extracted core)"
 puts "datasheet: excitation"
 sensor_plot [file join $runs excite tt excite.txt] 0 excite_tt.png \
-    "Sensor voltage, whole circuit, tt 1.2 V 27 C (schematic)"
+    "Sensor voltage, whole circuit, tt 1.2 V 27 C (extracted core)"
 puts "datasheet: plots written to doc/plots"
