@@ -1215,6 +1215,12 @@ Tries, bare core on the 1 ms ramp at slow (IR at 999 us against 1099 us):
    with the core still 15% low at 950 us. Rejected.
 3. The same at 1.16 pF: the core starts after the ramp ends and
    overshoots by 33%. Rejected.
+4. CC at 38 x 38 um (2.1 pF) in place of 45 x 45 um: -0.78%, with phase
+   margins of 51.5 deg at tt and 58.1 deg at fast on the schematic
+   (``refloop``, runs ``/tmp/s5/loop_cc38_C``). The slow run found no
+   operating point before the loop bench's nodesets were renewed, and the
+   extracted core loses about 2 deg against the schematic, so the margin at
+   slow would come near its 45 deg limit. Not adopted.
 
 The row stays listed with its best figure. A compensation whose ramp
 current does not enter the core's current nodes (the Miller current taken
