@@ -359,10 +359,10 @@ name the run that made it.
        the error about 3.3 times, so with the 1 ms ramp at slow the current
        is 1.1% low until the ramp ends.
      - major
-     - None kept yet: a larger balance capacitor and a capacitor on VH were
-       tried and rejected (design notes). A compensation whose ramp current
+     - None kept yet: a larger balance capacitor, a capacitor on VH and a
+       smaller Miller capacitor were tried and rejected (design notes). A compensation whose ramp current
        does not enter the core's current nodes is the next step.
-     - Row ``startup`` at slow with the 1 ms ramp (listed, 105.0 us).
+     - Row ``startup`` at slow with the 1 ms ramp (listed, 104.5 us).
    * - 34
      - Over the 30 mismatch samples the trim transient stops twice at the
        code 15 to 16 edge, and two samples step by 1.504 and 1.506%.
