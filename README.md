@@ -143,6 +143,9 @@ the trim over the 30 mismatch samples, outside CI.
 `make pictures` draws the layout of each cell that has a script in
 `layout/` into `doc/plots/CELL_layout.png`, with Magic and Tcl alone.
 `.ci/run` installs the packages and calls `make check`.
+To place the IP in an xschem testbench, use the symbol `cells/exc_top.sym`,
+whose pins follow the subcircuit in `spice/exc_top.spice`, and include that
+file with the cell netlists and the sequencer's netlist.
 
 ## CPU time of each bench
 
