@@ -37,7 +37,7 @@ build/cells/%.spice: cells/%.sch
 # if a script stops on an error, and the script removes its old cell first.
 layout: $(LAYOUTS:%=build/layout/%.mag)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/small_cells.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }

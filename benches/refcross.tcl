@@ -1,32 +1,13 @@
 #!/usr/bin/env tclsh
 # Reference core with the hv and lv model sections crossed
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)]} {
-        puts stderr "refcross: $name is not set"
-        exit 1
-    }
-}
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts bench.tcl]
+bench::start refcross
 set work $::env(SIGNOFF_DIR)
-cd $work
 
 # Read the corner's header and find its MOS sections
-set handle [open $::env(SIGNOFF_HEADER) r]
-set header [read $handle]
-close $handle
-set others {}
-set sections [dict create]
-foreach line [split $header \n] {
-    if {[regexp -nocase {^\.lib\s+(\S+cornerMOS(lv|hv)\.lib)\s+(\S+)} $line -> file kind section]} {
-        dict set sections $kind [list $file $section]
-    } else {
-        lappend others $line
-    }
-}
-if {[dict size $sections] != 2} {
-    puts stderr "refcross: $::env(SIGNOFF_HEADER) has no cornerMOSlv and cornerMOShv sections"
-    exit 1
-}
+lassign [bench::mos_sections] sections others
 
 # Run the core at 27 C and 1.2 V with one pair of sections, return IR in nA
 proc simulate {name lv hv} {

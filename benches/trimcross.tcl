@@ -6,21 +6,7 @@ source [file join $root scripts bench.tcl]
 bench::start trimcross
 
 # Split the corner's header into its MOS sections and the rest
-set handle [open $::env(SIGNOFF_HEADER) r]
-set header [read $handle]
-close $handle
-set others {}
-set sections [dict create]
-foreach line [split $header \n] {
-    if {[regexp -nocase {^\.lib\s+(\S+cornerMOS(lv|hv)\.lib)\s+(\S+)} $line -> file kind section]} {
-        dict set sections $kind [list $file $section]
-    } else {
-        lappend others $line
-    }
-}
-if {[dict size $sections] != 2} {
-    bench::fail "$::env(SIGNOFF_HEADER) has no cornerMOSlv and cornerMOShv sections"
-}
+lassign [bench::mos_sections] sections others
 
 # Take the trim deck's body as it stands, the level above the cells from the project
 set handle [open [file join $root benches trim.sp] r]

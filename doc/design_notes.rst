@@ -1573,3 +1573,47 @@ The faults check reruns the whole specification
    the second of the seqbench run. It was stopped, and the logic fault was
    checked in a patched copy with ``signoff sim`` as above. ``make check``
    runs the faults check in full.
+
+Operating points with the drawn core
+------------------------------------
+
+Drawing the core and then moving the mirror inputs to twice IR each broke
+operating points that had converged on the schematic. Each case, its cause
+and its fix (``signoff sim signoff/exciter.toml BENCH --corner C`` on the
+extracted core):
+
+MIM internal nodes
+   The blocks' nodesets named the internal node of two MIM capacitors
+   (``xcore.xcc.1`` and ``xcore.xcb.1``), which the extracted core does not
+   have. ngspice ignored them with a warning, and the trim bench then found
+   no operating point at slow. Both nodesets were dropped, since VG already
+   carries one.
+
+Trim at slow
+   With those two gone, Newton first still left the trim bench at slow in a
+   state that gmin stepping could not recover. The trim deck now skips plain
+   Newton, and gmin stepping converges at every corner, with the same codes
+   and figures as before.
+
+Loop benches at slow
+   ``refloop`` with three nodesets (N, VH and VS) and ``bufloop`` with its own
+   three found no operating point at slow with the drawn core. refloop now
+   carries the core's, OTA's and start-up's nodesets from the whole circuit,
+   and Newton converges at every corner. bufloop's blocks now sit in a
+   subcircuit instanced as Xdut, with exc_analog's net names, so the whole
+   circuit's nodesets apply to it unchanged.
+
+Mirror inputs at twice IR
+   The new bias moved VGP, CPD and the inner nodes of the VGP feed (GPX
+   became GPX1 and GPX2), and trim, loadreg, bufloop and the reversal in park
+   lost their operating points at slow. The nodesets were taken again from a
+   converged operating point of the whole chain at slow. Nodes that follow
+   the supply are now written from ``nodeset_vdd``, which each deck sets to
+   the supply of its first operating point (1.2 V in the trim deck, whose
+   transient starts at 27 C and 1.2 V at every corner, and the corner's
+   supply elsewhere). The reversal in park also gets park's own guesses for
+   the mirror outputs, EXC and the phase lines.
+
+The nodesets remain tied to the netlist: a change to the bias, the start-up
+or the core's stacks must be followed by taking them again from a converged
+operating point.

@@ -61,14 +61,20 @@ proc vline {layer x y1 y2 width net} {
   rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}] $net
 }
 
+# Name the contact and implant layers of a tap
+proc tap_layers {kind} {
+  switch $kind {
+    p   {return {psc psd}}
+    hvp {return {hvpsc hvpsd}}
+    n   {return {nsc nsd}}
+  }
+  error "no tap of kind $kind"
+}
+
 # Paint a tap contact with its implant, as the kit's tap procedures do
 proc tap {kind x1 y1 x2 y2 net} {
   global taps
-  switch $kind {
-    p   {set contact psc;   set diffusion psd}
-    hvp {set contact hvpsc; set diffusion hvpsd}
-    n   {set contact nsc;   set diffusion nsd}
-  }
+  lassign [tap_layers $kind] contact diffusion
   setbox $x1 $y1 $x2 $y2
   paint $contact
   setbox [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
@@ -83,11 +89,7 @@ proc tap {kind x1 y1 x2 y2 net} {
 
 proc ring {kind x1 y1 x2 y2 net} {
   global taps
-  switch $kind {
-    p   {set contact psc;   set diffusion psd}
-    hvp {set contact hvpsc; set diffusion hvpsd}
-    n   {set contact nsc;   set diffusion nsd}
-  }
+  lassign [tap_layers $kind] contact diffusion
   setbox $x1 $y1 $x2 $y2
   tech unlock *
   sg13g2::guard_ring_draw $contact $diffusion

@@ -56,6 +56,27 @@ proc bench::simulate {deck_name text wanted} {
     return $figures
 }
 
+# Split the corner's header into its lv and hv MOS sections and the other
+# lines, for benches that write the kit's sections themselves
+proc bench::mos_sections {} {
+    set handle [open $::env(SIGNOFF_HEADER) r]
+    set header [read $handle]
+    close $handle
+    set others {}
+    set sections [dict create]
+    foreach line [split $header \n] {
+        if {[regexp -nocase {^\.lib\s+(\S+cornerMOS(lv|hv)\.lib)\s+(\S+)} $line -> file kind section]} {
+            dict set sections $kind [list $file $section]
+        } else {
+            lappend others $line
+        }
+    }
+    if {[dict size $sections] != 2} {
+        fail "$::env(SIGNOFF_HEADER) has no cornerMOSlv and cornerMOShv sections"
+    }
+    return [list $sections $others]
+}
+
 # Deck lines for exc_analog with the sequencer's logic co-simulated in Icarus.
 # Kit buffers on the supply drive the phase lines, as the flip-flops' own
 # output stages do.
