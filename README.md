@@ -42,7 +42,7 @@ OTA and its start-up as extracted from their Magic layouts (capacitance
 only), and on the schematics of the other blocks (xschem leaf cells, the
 Yosys netlist of the sequencer and estimated wire loads). They come from
 the last run of `signoff run signoff/exciter.toml` made by `.ci/run` (`make
-check`) on a clean clone on 2026-12-25. The other blocks are not drawn yet,
+check`) on a clean clone of 4ac17f8 on 2026-12-25. The other blocks are not drawn yet,
 so no figure is signed off.
 
 | Row | Limit | tt | slow | fast | Bench |
@@ -149,11 +149,13 @@ file with the cell netlists and the sequencer's netlist.
 
 ## CPU time of each bench
 
-Wall time of each run in the last `.ci/run` of 2026-12-25 on a clean clone,
-one ngspice thread each, eight runs at a time on eight cores, so a run
-alone takes less. The whole check took 34.7 minutes and about 230 minutes
-of CPU, against an aim of 30 minutes. The spec check took 31.8 minutes, the
-planted faults 2.4 minutes and the drawn cells' configuration 20 s. The
+Wall time of each run in the `.ci/run` of ee15059 on 2026-12-25 on a clean
+clone, one ngspice thread each, eight runs at a time on eight cores, so a
+run alone takes less. That check took 34.7 minutes and about 230 minutes of
+CPU. The last check, of 4ac17f8 (the same circuits, with the layout scripts'
+procedures shared and the same figures), took 31.7 minutes and about 224
+minutes of CPU against an aim of 30 minutes: 29.1 minutes of spec check, 2.0
+minutes of planted faults and 20 s for the drawn cells' configuration. The
 excite runs and the start-up runs with the 1 ms ramp set that time.
 
 | Bench | tt | slow | fast |
