@@ -15,7 +15,9 @@ counts the clock modulo 100, starting at count 0. The source drives EXC for coun
 the sink pulls EXC for counts 50 to 99 and 0, so each reversal keeps both
 paths on for one clock period (make before break). A mirror that is not on
 EXC is steered to COM, so both mirrors run all the time and the reference
-never sees a load step. POL is high while the source drives EXC.
+never sees a load step. POL is high in counts 0 to 49. It rises as the
+source's switch to EXC closes and falls as the sink's closes, one clock
+before the source's switch opens.
 
 While RST_N is low, both mirrors are parked on COM and the sensor carries no
 current. The outputs of the sequencer are registered, so no phase can

@@ -371,3 +371,9 @@ name the run that made it.
        about 0.1%.
      - The trim over the samples in ``make crossings`` (listed as
        ``trim_mismatch``).
+   * - 35
+     - The ripple bench loads COM with 1 pF only, and a larger load on COM
+       raises the ripple.
+     - minor
+     - The ripple figures name their 1 pF load on COM.
+     - Row ``ripple``, 1 pF on COM.

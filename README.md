@@ -33,7 +33,7 @@ and a sink. A make-before-break bridge reverses it through the sensor at
 | TRIM[4:0] | input | static trim code, code 16 is nominal |
 | EXC | analog | sensor near end, +1.00 uA then -1.00 uA |
 | COM | analog | sensor far end at VDD/2, 1 to 50 pF external load |
-| POL | output | high while the source drives EXC |
+| POL | output | high in counts 0 to 49, from the source's make edge to the sink's |
 
 ## Results
 
@@ -54,7 +54,7 @@ so no figure is signed off.
 | trim_span_down | at least 20% | 22.2% | 22.2% | 22.2% | trim |
 | trim_span_up | at least 20% | 20.8% | 20.8% | 20.8% | trim |
 | trim_step | at most 1.5% | 1.39% | 1.39% | 1.39% | trim |
-| ripple | at most 1% | 0.44% | 0.47% | 0.43% | ripple |
+| ripple | at most 1% | 0.44% | 0.47% | 0.43% | ripple, 1 pF on COM |
 | reversal_excursion | at most 0.4 mV | 0.158 mV | 0.129 mV | 0.184 mV | reversal, 50 pF on COM |
 | reversal_settling | at most 5 us | 1.83 us | 1.84 us | 1.82 us | reversal, 50 pF on COM |
 | load_regulation | at most 0.5% | | 0.014% | | loadreg |
@@ -67,6 +67,8 @@ so no figure is signed off.
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 | | | seqbench |
 | flow_violations, flow_setup_slack, flow_hold_slack | no violation, slacks at least 0 ns | | 0, 996.93 ns, 0.241 ns | 0, 997.45 ns, 0.124 ns | seqflow |
 | model_agreement | at most 1% | not built | | | |
+
+The ripple figures are for 1 pF on COM; a larger load on COM raises the ripple.
 
 The seqbench rows come from the sequencer's self-checking testbench in
 Icarus, on the RTL and on the gate netlist, around the first cut of the
