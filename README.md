@@ -159,6 +159,10 @@ procedures shared and the same figures), took 31.7 minutes and about 224
 minutes of CPU against an aim of 30 minutes: 29.1 minutes of spec check, 2.0
 minutes of planted faults and 20 s for the drawn cells' configuration. The
 excite runs and the start-up runs with the 1 ms ramp set that time.
+On a host at about half that speed, the check of 55b70c3 on 2026-12-26
+took 60.6 minutes with the same figures, each bench ran 1.8 to 2 times as
+long and excite took 30 minutes a corner, so `signoff/exciter.toml` doubles
+every time-out (patience = 2).
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
