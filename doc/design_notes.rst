@@ -1617,3 +1617,16 @@ Mirror inputs at twice IR
 The nodesets remain tied to the netlist: a change to the bias, the start-up
 or the core's stacks must be followed by taking them again from a converged
 operating point.
+
+Excite time-out on a slower host
+--------------------------------
+
+The check of a18254e on 2026-12-26 (Xeon at 2.0 GHz, eight runs at a time
+on eight cores) ran every bench 1.8 to 2 times as long as the README's CPU
+table gives, and the excite bench passed its 30-minute time-out at all
+three corners, so function_typical, function_corners and power gave no
+value. The cause is the host's speed alone, because every figure that the
+other benches gave matched the earlier check. ``signoff/exciter.toml`` now
+sets ``patience = 2``, which doubles every time-out. In the next check
+(55b70c3, 60.6 minutes) excite took 29.8 to 30.8 minutes a corner and every
+row gave its earlier figure.
